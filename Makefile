@@ -15,7 +15,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl
 
-.PHONY: all netlist venv test tt plots layout signoff crossings clean
+.PHONY: all netlist venv test tt plots characteristics layout signoff crossings clean
 
 all: netlist venv layout
 
@@ -97,13 +97,53 @@ tt: netlist venv layout
 	awk 'FNR <= 2 && NR != FNR { next } { print }' $$tables > build/tt/table.md
 	@cat build/tt/table.md
 
-# Written from the tt S-parameter run (signoff sim signoff/fretap.toml sparam
-# --corner tt, which make tt also makes) and from the built layout, and
-# committed with this rule
-plots: venv layout
-	$(VENV)/bin/python -m fretap.plot build/signoff/fretap.sim.sparam/spec/sparam/tt/fretap.s2p \
-	    doc/sparam_tt.png --title "Fretap S-parameters, extracted core, tt"
+# ------------------------------------------------------------------------------
+# Datasheet plots and characteristics, outside CI
+# ------------------------------------------------------------------------------
+CORNERS     := tt ss_hot ss_cold ff_hot ff_cold
+COMMA       := ,
+CORNER_LIST := $(subst $() ,$(COMMA),$(CORNERS))
+PLOT         = $(VENV)/bin/python -m fretap.plot
+SPARAM_RUNS := build/signoff/fretap.sim.sparam/spec/sparam
+NOISE_RUNS  := build/signoff/fretap.sim.noise/spec/noise
+STEPPED     := build/signoff/fretap.sim.compression/spec/compression/tt/stepped.txt
+MODEL_RUN   := build/signoff/fretap.sim.model/spec/model/tt
+SIM          = signoff sim signoff/fretap.toml
+
+# The same window as the compression bench's post step
+STEP_WINDOW := --freq 8e9 --start 4e-6 --step 1e-9 --settle 0.4e-9
+
+# The model bench runs after the transistor plots are drawn, and its plots come
+# last, so a missing model stops the rule only there
+plots: netlist venv layout
+	$(SIM) sparam --corner $(CORNER_LIST) --samples 0 -j 2
+	$(SIM) noise --corner $(CORNER_LIST) --samples 0 -j 2
+	$(SIM) compression --corner tt --samples 0
+	$(PLOT) sparam $(SPARAM_RUNS)/tt/fretap.s2p doc/sparam_tt.png \
+	    --title "Fretap S-parameters, extracted core, tt"
+	$(PLOT) corners $(foreach corner,$(CORNERS),$(corner)=$(SPARAM_RUNS)/$(corner)/fretap.s2p) \
+	    --output doc/sparam_corners.png --title "Fretap S-parameters at five corners, extracted core" \
+	    --run "$(SIM) sparam --corner $(CORNER_LIST) --samples 0"
+	$(PLOT) noise $(foreach corner,$(CORNERS),$(corner)=$(NOISE_RUNS)/$(corner)/amplifier_noise.txt) \
+	    --output doc/noise_figure.png --title "Fretap noise figure at five corners, extracted core" \
+	    --run "$(SIM) noise --corner $(CORNER_LIST) --samples 0"
 	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
+	$(SIM) model --corner tt --samples 0
+	$(PLOT) stability $(foreach corner,$(CORNERS),$(corner)=$(SPARAM_RUNS)/$(corner)/fretap.s2p) \
+	    --model $(MODEL_RUN)/model.s2p --output doc/stability.png \
+	    --title "Fretap stability, extracted core at five corners, model dashed" \
+	    --run "$(SIM) sparam --corner $(CORNER_LIST) --samples 0; $(SIM) model --corner tt --samples 0"
+	$(PLOT) compression $(STEPPED) --model $(MODEL_RUN)/model_compression.csv $(STEP_WINDOW) \
+	    --output doc/compression.png --title "Fretap compression at 8 GHz, tt, extracted core and model" \
+	    --run "$(SIM) compression --corner tt --samples 0; $(SIM) model --corner tt --samples 0"
+
+# From the values of the whole sign-off run (make signoff or signoff run
+# signoff/fretap.toml), which this rule does not start
+characteristics: venv
+	$(VENV)/bin/python -m fretap.characteristics build/signoff/fretap/spec/values.csv \
+	    --config signoff/fretap.toml --command "signoff run signoff/fretap.toml" \
+	    --source cell_y=schematic --source bvcer=schematic --source coil_q=schematic \
+	    --output doc/characteristics.rst
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI

@@ -1,4 +1,4 @@
-* noise.sp    Noise figure of Fretap at 8 GHz
+* noise.sp    Noise figure of Fretap from 1 to 16 GHz
 .include $ROOT/spice/fretap.spice
 
 * KLU returns wrong noise densities, so the sparse solver is used
@@ -22,7 +22,8 @@ vsrc  src 0 dc 0 ac 1
 rsrc  src in 50 noisy=0
 
 .control
-noise v(load) vsrc lin 3 7e9 9e9
+* 1 GHz steps from 1 to 16 GHz, so 8 GHz is a sweep point
+noise v(load) vsrc lin 16 1e9 16e9
 setplot noise1
 wrdata amplifier_noise.txt inoise_spectrum
 
