@@ -15,7 +15,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl
 
-.PHONY: all netlist venv test tt plots characteristics layout signoff crossings clean
+.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings clean
 
 all: netlist venv layout
 
@@ -136,6 +136,17 @@ plots: netlist venv layout
 	$(PLOT) compression $(STEPPED) --model $(MODEL_RUN)/model_compression.csv $(STEP_WINDOW) \
 	    --output doc/compression.png --title "Fretap compression at 8 GHz, tt, extracted core and model" \
 	    --run "$(SIM) compression --corner tt --samples 0; $(SIM) model --corner tt --samples 0"
+
+# The model against the transistor benches at the five corners. sim exits 1 on
+# a missed row, which the page records, so only a higher code stops the rule.
+model-check: netlist venv layout
+	@set -o pipefail; for bench in model sparam noise compression; do \
+	    $(SIM) $$bench --corner $(CORNER_LIST) --samples 0 -j 2; \
+	    status=$$?; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(VENV)/bin/python -m fretap.model_check --runs build/signoff $(CORNERS:%=--corner %) \
+	    --command "$(SIM) BENCH --corner $(CORNER_LIST) --samples 0, for BENCH in model sparam noise compression" \
+	    --output runs/model_check.md
 
 # From the values of the whole sign-off run (make signoff or signoff run
 # signoff/fretap.toml), which this rule does not start

@@ -230,3 +230,54 @@ repository alone. Each chosen point was then run with ``signoff sim``.
     31.6 K above the 85 C ambient (116.6 C), Q1 21.6 K, Q2r 17.8 K and Q1r 23.1 K. Q2 carries
     1.9 mA an emitter there, under the model's 3 mA. The replica Q2r runs 14 K cooler than Q2,
     which is the error that R13 of the review budgets.
+
+4 Model
+-------
+
+The model (``fretap/model.py``, bench ``model``) composes the amplifier from block runs on the
+extracted core. The failures met while building it are listed below, with the runs that showed
+them, all at tt in scratch folders unless a signoff command is named.
+
+4.1 sp slows sharply past seven ports
+    One deck holding every passive block as nine ports took 580 s for the 400-point sweep,
+    against 0.35 s with seven ports and 2.1 s with eight, although the blocks are a handful of
+    ideal and kit passives. Each passive block now has a run of its own, and the core with its
+    seven taps takes about 10 s.
+
+4.2 sp refuses a single port
+    ngspice stops with "Only one RF Port is found" for a one-port block (a pad or a
+    termination). Such a block gets an idle second port, which is dropped from its S-matrix.
+
+4.3 Node between two capacitors in the large-signal deck
+    A capacitive source or load impedance in series with the 1 uF coupling capacitor left a
+    node with no DC path, so the operating point failed through gmin and source stepping and
+    the run stopped at 25 fs with "Timestep too small". A capacitive part now blocks DC on its
+    own, and only an inductive part gets the coupling capacitor.
+
+4.4 Device quantities read as constants
+    Q2's least base current read 1067 uA and Q1's internal Vbc 0.015 V, against 23 uA and
+    0.68 V from the compression bench. A device quantity (``@q...[ib]``) is kept over a tran
+    run only when saved ahead of it, and otherwise returns its last value for every time
+    point. The deck now saves every probe's vectors before the run.
+
+4.5 Level steps stall the time step
+    With Q2 at four emitters (the planted fault) the run stopped at 14 ns with "Timestep too
+    small" at the jump from one level to the next. A level now rises over 25 ps, well inside
+    the 0.4 ns settle that each level leaves out.
+
+4.6 Collector loads open below the band
+    With each collector load in series form (resistor and capacitor), cell 1's collector was
+    open below the band. The first level then rang for nanoseconds and read 0.07 dB above the
+    small-signal gain, and the third-order products depended on the open termination at the
+    200 MHz difference tone. The loads are now a conductance and susceptance in parallel, equal
+    to the active impedance at 8 GHz and resistive below the band. At tt this moved P1dB from
+    8.15 to 8.55 dBm against 8.33 dBm on the transistors (``signoff sim signoff/fretap.toml
+    compression --corner tt``), and OIP3 from 15.6 to 18.3 dBm. The intercept therefore rests on
+    the terminations at the difference tone and at 16 GHz, which the model sets from the
+    8 GHz admittance, not from the line, so it is printed as a stretch figure only.
+
+4.7 Run time of the large-signal runs
+    With a largest step of 1.25 ps and 22 levels the stepped run took 7 minutes and the whole
+    model 10.5 minutes a corner. At 2.5 ps, with 13 levels of 1 ns around the typical 1 dB
+    point and a 10 ns two-tone window after 1 ns of settling, the model takes about 5 minutes
+    and P1dB moved by 0.03 dB (8.12 to 8.15 dBm, series loads).

@@ -72,14 +72,16 @@ The findings and their coverage are listed in the following table.
        (collector current doubled on the cell's own base network). The compression bench stops
        about 2 dB past the 1 dB point and prints Q2's peak Vce and least base current.
      - Project rows q2_vce (peak Vce up to the 1 dB point, at most 2.4 V) and bvcer (at least
-       2.4 V at the fast corners). The model's large-signal run is not built yet (listed in
-       signoff/pending).
+       2.4 V at the fast corners). Bench ``model`` prints the same peak Vce and least base
+       current from its large-signal run of the cells in place (q2_vce_v_p1db, q2_ib_ua_p1db).
    * - R8
      - The constant-gm reference spreads Ic2 from 7.2 to 16 mA over the corners.
      - Serious
      - Q2 at Nx 10 and 12 mA nominal, P1dB budgeted at ss_cold.
      - Bench ``tran`` prints ic1 and ic2 of each cell and the reference at every corner;
-       project rows bias_high, bias_low and p1db_transistors; model row p1db not built yet.
+       project rows bias_high, bias_low and p1db_transistors; row p1db of the model at every
+       corner, and the planted fault q2_four_emitters (Q2 drawn at Nx 4), which row p1db
+       catches.
    * - R9
      - Cells couple through the shared vb2, so ripple reaches 3.3 dB.
      - Minor
@@ -157,7 +159,8 @@ The findings and their coverage are listed in the following table.
      - Serious
      - The sweep stops once the gain has compressed by 3 dB, and prints Q2's peak Vce, its
        least mean base current and the internal Vbc of both stages.
-     - Project rows q2_vce and bvcer (benches ``compression`` and ``bvcer``).
+     - Project rows q2_vce and bvcer (benches ``compression`` and ``bvcer``). Bench ``model``
+       prints the same figures at its own 1 dB point.
    * - R21
      - The start-up row reads only the reference, so a broken copy to vb2 still passes.
      - Moderate
@@ -176,7 +179,8 @@ The findings and their coverage are listed in the following table.
      - Moderate
      - R1 of 53 ohm, and the internal Vbc of both stages printed at the 1 dB point.
      - Bench ``compression`` (q1_vbc_v_p1db, q2_vbc_v_p1db); project row p1db_transistors at
-       every corner; the model's p1db row is not built yet.
+       every corner; row p1db of the model at every corner, whose bench ``model`` prints the
+       internal Vbc of both stages at its 1 dB point.
    * - R24
      - The cells' base currents come out of the replicas' feeds, so I(Q2r) is 8.8 percent low at
        ss_hot and 2.2 percent high at ff_cold.
