@@ -137,15 +137,17 @@ plots: netlist venv layout
 	    --output doc/compression.png --title "Fretap compression at 8 GHz, tt, extracted core and model" \
 	    --run "$(SIM) compression --corner tt --samples 0; $(SIM) model --corner tt --samples 0"
 
-# The model against the transistor benches at the five corners. sim exits 1 on
-# a missed row, which the page records, so only a higher code stops the rule.
+# The model against the transistor benches at the five corners, in one sim
+# run. sim exits 1 on a missed row, which the page records, so only a higher
+# code stops the rule.
+MODEL_CHECK := model sparam noise compression
+
 model-check: netlist venv layout
-	@set -o pipefail; for bench in model sparam noise compression; do \
-	    $(SIM) $$bench --corner $(CORNER_LIST) --samples 0 -j 2; \
-	    status=$$?; [ $$status -le 1 ] || exit $$status; \
-	done
-	$(VENV)/bin/python -m fretap.model_check --runs build/signoff $(CORNERS:%=--corner %) \
-	    --command "$(SIM) BENCH --corner $(CORNER_LIST) --samples 0, for BENCH in model sparam noise compression" \
+	@set -o pipefail; $(SIM) $(MODEL_CHECK) --corner $(CORNER_LIST) --samples 0 -j 2 \
+	    --out build/model_check | tee build/model_check.txt; \
+	status=$$?; [ $$status -le 1 ] || exit $$status
+	$(VENV)/bin/python -m fretap.model_check --runs build/model_check/spec $(CORNERS:%=--corner %) \
+	    --command "$(SIM) $(MODEL_CHECK) --corner $(CORNER_LIST) --samples 0" \
 	    --output runs/model_check.md
 
 # From the values of the whole sign-off run (make signoff or signoff run

@@ -279,5 +279,8 @@ them, all at tt in scratch folders unless a signoff command is named.
 4.7 Run time of the large-signal runs
     With a largest step of 1.25 ps and 22 levels the stepped run took 7 minutes and the whole
     model 10.5 minutes a corner. At 2.5 ps, with 13 levels of 1 ns around the typical 1 dB
-    point and a 10 ns two-tone window after 1 ns of settling, the model takes about 5 minutes
-    and P1dB moved by 0.03 dB (8.12 to 8.15 dBm, series loads).
+    point and a 10 ns two-tone window after 1 ns of settling, the model took about 5 minutes
+    and P1dB moved by 0.03 dB (8.12 to 8.15 dBm, series loads). The two-tone level then came
+    from the stepped run's 1 dB point, so the two runs followed each other. The tones are now
+    set from the small-signal gain (-6 dBm each at the load), and both runs go at once, one
+    ngspice each.

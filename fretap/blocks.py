@@ -270,8 +270,7 @@ def noise_control(ports, f_hz):
 # ------------------------------------------------------------------------------
 # Running and reading
 # ------------------------------------------------------------------------------
-def run_ngspice(lines, name, folder):
-    """Write a deck and run it in folder; its log goes to a file beside it."""
+def _start(lines, name, folder):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n", encoding="utf-8")
@@ -281,16 +280,40 @@ def run_ngspice(lines, name, folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = folder / f"{name}.log"
     with open(log, "w", encoding="utf-8") as handle:
-        try:
-            result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
-                                    stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=RUN_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise FigureError(f"{deck}: ngspice ran over {RUN_TIMEOUT} s") from None
+        process = subprocess.Popen([executable, "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+    return deck, log, process
+
+
+def _finish(deck, log, process):
+    try:
+        returncode = process.wait(timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise FigureError(f"{deck}: ngspice ran over {RUN_TIMEOUT} s") from None
     text = log.read_text(encoding="utf-8", errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|error:", text, re.MULTILINE):
+    if returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|error:", text, re.MULTILINE):
         raise FigureError(f"{deck}: ngspice failed, see {log}")
     return text
+
+
+def run_ngspice(lines, name, folder):
+    """Write a deck and run it in folder; its log goes to a file beside it."""
+    return _finish(*_start(lines, name, folder))
+
+
+def run_ngspice_together(runs, folder):
+    """Run several decks at once, one ngspice each, and fail if any fails."""
+    started = [_start(lines, name, folder) for lines, name in runs]
+    failures = []
+    for run in started:
+        try:
+            _finish(*run)
+        except FigureError as error:
+            failures.append(str(error))
+    if failures:
+        raise FigureError("; ".join(failures))
 
 
 def read_sparameters(path, ports):
@@ -382,7 +405,7 @@ def admittance_lines(name, first, impedance, f_hz):
     return lines
 
 
-def large_signal_deck(block, parameters, drives, loads, tones, level, stop, save):
+def large_signal_deck(block, parameters, drives, loads, tones, level, stop, save, output):
     """The core driven at its taps by Thevenin sources and loaded at the others.
 
     drives maps a tap to (open-circuit phasor per volt of level, source
@@ -415,7 +438,7 @@ def large_signal_deck(block, parameters, drives, loads, tones, level, stop, save
         for k, expression in enumerate(expressions, start=1):
             lines.append(f"let {group}_{k} = {expression}")
             names.append(f"{group}_{k}")
-    lines += ["set wr_singlescale", f"wrdata large_signal.txt {' '.join(names)}", ".endc", ".end"]
+    lines += ["set wr_singlescale", f"wrdata {output} {' '.join(names)}", ".endc", ".end"]
     return lines
 
 

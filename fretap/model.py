@@ -8,7 +8,7 @@ import os
 import numpy as np
 
 from fretap import blocks
-from fretap.compression import (COMPRESSION_DB, dbm, extreme, least_level_mean, output_p1db,
+from fretap.compression import (dbm, extreme, least_level_mean, output_p1db,
                                 p1db_level)
 from fretap.figures import FigureError, emit, run
 from fretap.noise import BOLTZMANN, T_STANDARD
@@ -40,12 +40,13 @@ FIRST_STEP_DBM  = -16.0
 STEPS           = 13
 
 # Two tones 200 MHz apart, every product a multiple of 100 MHz, so a 10 ns
-# window holds whole periods of each; each tone is this far below the input
-# 1 dB point, where the third-order products still rise 3 dB per dB
+# window holds whole periods of each. Each tone gives -6 dBm at the load in
+# small signal, 12 dB or more below P1dB at every corner, where the
+# third-order products still rise 3 dB per dB.
 TONE_OFFSET     = 100e6
 TONE_SETTLE     = 1e-9
 TONE_WINDOW     = 10e-9
-TONE_BACKOFF_DB = 15.0
+TONE_OUTPUT_DBM = -6.0
 
 
 # ------------------------------------------------------------------------------
@@ -366,10 +367,19 @@ def large_signal(core, parameters, amplifier, folder):
         corners += [f"{begin:.6e} {source_amplitude(power):.9e}",
                     f"{PREROLL + (k + 1) * LEVEL_STEP:.6e} {source_amplitude(power):.9e}"]
     stop = PREROLL + len(levels) * LEVEL_STEP
-    deck = blocks.large_signal_deck(core, parameters, drives, loads, [F_LARGE],
-                                    f"pwl({' '.join(corners)})", stop, blocks.PROBES)
-    blocks.run_ngspice(deck, "stepped", folder)
-    os.replace(os.path.join(folder, "large_signal.txt"), os.path.join(folder, "stepped.txt"))
+    stepped = blocks.large_signal_deck(core, parameters, drives, loads, [F_LARGE],
+                                       f"pwl({' '.join(corners)})", stop, blocks.PROBES,
+                                       "stepped.txt")
+
+    # Two tones, set from the small-signal gain, so both runs go at once
+    gain_db = load_dbm(linear_output) - available_dbm(1.0)
+    tone = source_amplitude(TONE_OUTPUT_DBM - gain_db)
+    f1, f2 = F_LARGE - TONE_OFFSET, F_LARGE + TONE_OFFSET
+    two_tone = blocks.large_signal_deck(core, parameters, drives, loads, [f1, f2],
+                                        f"dc {tone:.9e}", TONE_SETTLE + TONE_WINDOW, {},
+                                        "two_tone.txt")
+    blocks.run_ngspice_together([(stepped, "stepped"), (two_tone, "two_tone")], folder)
+
     time, level, currents, probes = read_record(os.path.join(folder, "stepped.txt"),
                                                 list(loads), blocks.PROBES)
     powers = stepped_powers(time, level, currents, transfer, F_LARGE, PREROLL, LEVEL_STEP,
@@ -391,15 +401,6 @@ def large_signal(core, parameters, amplifier, folder):
     ]
     write_compression(os.path.join(folder, "model_compression.csv"), powers)
 
-    # Two tones, each well below the input 1 dB point
-    input_p1db = p1db - (powers[0, 1] - powers[0, 0]) + COMPRESSION_DB
-    tone_dbm = input_p1db - TONE_BACKOFF_DB
-    f1, f2 = F_LARGE - TONE_OFFSET, F_LARGE + TONE_OFFSET
-    deck = blocks.large_signal_deck(core, parameters, drives, loads, [f1, f2],
-                                    f"dc {source_amplitude(tone_dbm):.9e}",
-                                    TONE_SETTLE + TONE_WINDOW, {})
-    blocks.run_ngspice(deck, "two_tone", folder)
-    os.replace(os.path.join(folder, "large_signal.txt"), os.path.join(folder, "two_tone.txt"))
     time, _, currents, _ = read_record(os.path.join(folder, "two_tone.txt"), list(loads), {})
 
     # The line phases are those at the centre tone, 100 and 300 MHz away

@@ -119,14 +119,14 @@ def main(argv=None):
         description="Compare the model's S21, noise figure and P1dB with the transistor "
                     "benches at each corner and write a Markdown page.")
     parser.add_argument("--runs", required=True,
-                        help="folder holding fretap.sim.BENCH/spec/BENCH/CORNER of signoff sim")
+                        help="folder holding BENCH/CORNER of a signoff run (its spec folder)")
     parser.add_argument("--corner", action="append", required=True, help="corner name")
     parser.add_argument("--command", default="signoff sim", help="command that made the runs")
     parser.add_argument("--output", required=True, help="Markdown file to write")
     arguments = parser.parse_args(argv)
 
     def at(bench, corner, name):
-        return os.path.join(arguments.runs, f"fretap.sim.{bench}", "spec", bench, corner, name)
+        return os.path.join(arguments.runs, bench, corner, name)
 
     results = [compare(corner, at("model", corner, "command.log"), at("model", corner, "model.s2p"),
                        at("sparam", corner, "fretap.s2p"), at("noise", corner, "post.log"),
