@@ -2,15 +2,14 @@
 # characteristics.py    Electrical-characteristics table for the datasheet
 # ------------------------------------------------------------------------------
 import argparse
-import csv
 import dataclasses
 import re
 import statistics
 import tomllib
 from pathlib import Path
 
-from fretap.crossings import COLUMNS, CORNER_KEYS, Row, finite
-from fretap.figures import FigureError, check_input_file, parse_number, run
+from fretap.crossings import CORNER_KEYS, Row, finite, value_records
+from fretap.figures import FigureError, check_input_file, run
 
 TYPICAL_CORNER = "tt"
 NOT_RUN        = "not run"
@@ -115,28 +114,13 @@ def corner_of(where, corners):
 
 def read_values(paths, corners, rows):
     """{row: [(corner, value)]} from signoff values.csv files."""
-    known = {row.name for row in rows}
     values = {}
-    for path in paths:
-        check_input_file(path)
-        with open(path, newline="", encoding="utf-8", errors="replace") as handle:
-            table = csv.reader(handle)
-            if tuple(next(table, [])) != COLUMNS:
-                raise FigureError(f"{path}: the header is not {','.join(COLUMNS)}")
-            for line, fields in enumerate(table, start=2):
-                if not fields:
-                    continue
-                if len(fields) != len(COLUMNS):
-                    raise FigureError(f"{path}: line {line} has {len(fields)} fields, not {len(COLUMNS)}")
-                name, where, text, _, _ = fields
-                if name not in known:
-                    raise FigureError(f"{path}: line {line}: row {name!r} is not in the configuration")
-                try:
-                    corner = corner_of(where, corners)
-                except FigureError as error:
-                    raise FigureError(f"{path}: line {line}: {error}") from None
-                value = parse_number(text, f"{path}: line {line}", name)
-                values.setdefault(name, []).append((corner, value))
+    for path, line, name, where, value, _ in value_records(paths, rows):
+        try:
+            corner = corner_of(where, corners)
+        except FigureError as error:
+            raise FigureError(f"{path}: line {line}: {error}") from None
+        values.setdefault(name, []).append((corner, value))
     return values
 
 

@@ -126,10 +126,9 @@ def read_configuration(path):
     return corners, rows, cells, views
 
 
-def read_values(paths, corners, rows):
-    """{(row, crossing): [values]} and the netlists named, from signoff values.csv files."""
+def value_records(paths, rows):
+    """(path, line, row, where, value, netlist) of every line of signoff values.csv files."""
     known = {row.name for row in rows}
-    values, netlists = {}, set()
     for path in paths:
         check_input_file(path)
         with open(path, newline="", encoding="utf-8", errors="replace") as handle:
@@ -145,11 +144,18 @@ def read_values(paths, corners, rows):
                 name, where, text, _, netlist = fields
                 if name not in known:
                     raise FigureError(f"{path}: line {line}: row {name!r} is not in the configuration")
-                if where not in corners:
-                    raise FigureError(f"{path}: line {line}: {where!r} is not a crossing of the configuration")
                 value = parse_number(text, f"{path}: line {line}", name)
-                values.setdefault((name, where), []).append(value)
-                netlists.add(netlist)
+                yield path, line, name, where, value, netlist
+
+
+def read_values(paths, corners, rows):
+    """{(row, crossing): [values]} and the netlists named, from signoff values.csv files."""
+    values, netlists = {}, set()
+    for path, line, name, where, value, netlist in value_records(paths, rows):
+        if where not in corners:
+            raise FigureError(f"{path}: line {line}: {where!r} is not a crossing of the configuration")
+        values.setdefault((name, where), []).append(value)
+        netlists.add(netlist)
     return values, netlists
 
 
