@@ -29,9 +29,9 @@ vlevel level 0 dc 0
 bsrc  src 0 v = v(level) * (time > 4u ? sin(2 * pi * 8e9 * (time - 4u)) : 0)
 rsrc  src in 50
 
-* A triangle with a corner every 1.25 ps from 4 us forces 100 points a period
+* A triangle with a corner every 2.5 ps from 4 us forces 50 points a period
 * there without slowing the power-up
-vtick tick 0 pwl(0 0 1.25p 1 2.5p 0) r=0 td=4u
+vtick tick 0 pwl(0 0 2.5p 1 5p 0) r=0 td=4u
 rtick tick 0 1k
 
 .control

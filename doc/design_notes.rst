@@ -284,3 +284,14 @@ them, all at tt in scratch folders unless a signoff command is named.
     from the stepped run's 1 dB point, so the two runs followed each other. The tones are now
     set from the small-signal gain (-6 dBm each at the load), and both runs go at once, one
     ngspice each.
+
+4.8 Sign-off over 30 minutes
+    With the model added, ``.ci/run`` on a clean clone took 1913 s: the spec check 1219 s and
+    the faults 597 s, because signoff runs about eight jobs at once and the compression bench
+    (five corners of 11 to 13 minutes each under that load) started only after the tran and
+    model jobs. The compression bench now forces a point every 2.5 ps (50 a period) instead of
+    every 1.25 ps, which moved P1dB from 8.327 to 8.333 dBm at tt and left 5.983 dBm at ss_cold
+    unchanged (``signoff sim signoff/fretap.toml compression --corner tt,ss_cold``). The two
+    tones of the model are now 400 MHz apart, each driven with the line's phases at its own
+    frequency and composed through the line at the product's frequency, so their window is
+    5 ns. This moved OIP3 at tt from 18.3 to 15.5 dBm, and to 13.8 dBm at ss_cold.

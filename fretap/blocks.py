@@ -405,21 +405,22 @@ def admittance_lines(name, first, impedance, f_hz):
     return lines
 
 
-def large_signal_deck(block, parameters, drives, loads, tones, level, stop, save, output):
+def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, stop, save,
+                      output):
     """The core driven at its taps by Thevenin sources and loaded at the others.
 
-    drives maps a tap to (open-circuit phasor per volt of level, source
-    impedance), loads maps a tap to its load impedance; tones lists the
-    frequencies, and level is the ngspice source text of v(level).
+    drives and loads map a tap to its source or load impedance at f_center.
+    tones lists (frequency, open-circuit phasor per volt of level by tap),
+    and level is the ngspice source text of v(level).
     """
     lines = prologue("Fretap cells in place, large signal", parameters)
     lines += [".options method=gear reltol=1e-4", ""]
     lines += core_lines(block)
     lines += [f"vlevel level 0 {level}"]
-    f_center = tones[len(tones) // 2] if len(tones) % 2 else sum(tones) / len(tones)
-    for tap, (phasor, impedance) in drives.items():
-        waves = " + ".join(f"sin(2 * pi * {f:.9e} * time + {np.angle(phasor):.9f})" for f in tones)
-        lines.append(f"bth_{tap} th_{tap} 0 v = v(level) * {abs(phasor):.9e} * ({waves})")
+    for tap, impedance in drives.items():
+        waves = " + ".join(f"{abs(phasors[tap]):.9e} * sin(2 * pi * {f:.9e} * time"
+                           f" + {np.angle(phasors[tap]):.9f})" for f, phasors in tones)
+        lines.append(f"bth_{tap} th_{tap} 0 v = v(level) * ({waves})")
         lines += impedance_lines(f"s_{tap}", f"th_{tap}", tap, impedance, f_center)
     for tap, impedance in loads.items():
         lines.append(f"vsense_{tap} {tap} ld_{tap} dc 0")

@@ -39,13 +39,13 @@ SMALL_LEVEL_DBM = -30.0
 FIRST_STEP_DBM  = -16.0
 STEPS           = 13
 
-# Two tones 200 MHz apart, every product a multiple of 100 MHz, so a 10 ns
-# window holds whole periods of each. Each tone gives -6 dBm at the load in
-# small signal, 12 dB or more below P1dB at every corner, where the
-# third-order products still rise 3 dB per dB.
-TONE_OFFSET     = 100e6
+# Two tones 400 MHz apart, every product a multiple of 200 MHz, so a 5 ns
+# window holds whole periods of each, and each a point of the block sweep.
+# Each tone gives -6 dBm at the load in small signal, 12 dB or more below P1dB
+# at every corner, where the third-order products still rise 3 dB per dB.
+TONE_OFFSET     = 200e6
 TONE_SETTLE     = 1e-9
-TONE_WINDOW     = 10e-9
+TONE_WINDOW     = 5e-9
 TONE_OUTPUT_DBM = -6.0
 
 
@@ -358,6 +358,7 @@ def transistor_figures(top, folder):
 def large_signal(core, parameters, amplifier, folder):
     point = amplifier.point(F_LARGE)
     drives, loads, transfer, linear_output = taps_in_place(amplifier, point)
+    sources = {tap: impedance for tap, (_, impedance) in drives.items()}
 
     # Stepped tone
     levels = [SMALL_LEVEL_DBM] + [FIRST_STEP_DBM + k for k in range(STEPS)]
@@ -367,16 +368,22 @@ def large_signal(core, parameters, amplifier, folder):
         corners += [f"{begin:.6e} {source_amplitude(power):.9e}",
                     f"{PREROLL + (k + 1) * LEVEL_STEP:.6e} {source_amplitude(power):.9e}"]
     stop = PREROLL + len(levels) * LEVEL_STEP
-    stepped = blocks.large_signal_deck(core, parameters, drives, loads, [F_LARGE],
+    tone = [(F_LARGE, {tap: drive for tap, (drive, _) in drives.items()})]
+    stepped = blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tone,
                                        f"pwl({' '.join(corners)})", stop, blocks.PROBES,
                                        "stepped.txt")
 
-    # Two tones, set from the small-signal gain, so both runs go at once
-    gain_db = load_dbm(linear_output) - available_dbm(1.0)
-    tone = source_amplitude(TONE_OUTPUT_DBM - gain_db)
+    # Two tones, each driven with the line's phases at its own frequency and
+    # set from the small-signal gain, so both runs go at once
     f1, f2 = F_LARGE - TONE_OFFSET, F_LARGE + TONE_OFFSET
-    two_tone = blocks.large_signal_deck(core, parameters, drives, loads, [f1, f2],
-                                        f"dc {tone:.9e}", TONE_SETTLE + TONE_WINDOW, {},
+    tones = []
+    for f_hz in (f1, f2):
+        at_tone, _, _, _ = taps_in_place(amplifier, amplifier.point(f_hz))
+        tones.append((f_hz, {tap: drive for tap, (drive, _) in at_tone.items()}))
+    gain_db = load_dbm(linear_output) - available_dbm(1.0)
+    level = source_amplitude(TONE_OUTPUT_DBM - gain_db)
+    two_tone = blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tones,
+                                        f"dc {level:.9e}", TONE_SETTLE + TONE_WINDOW, {},
                                         "two_tone.txt")
     blocks.run_ngspice_together([(stepped, "stepped"), (two_tone, "two_tone")], folder)
 
@@ -403,11 +410,12 @@ def large_signal(core, parameters, amplifier, folder):
 
     time, _, currents, _ = read_record(os.path.join(folder, "two_tone.txt"), list(loads), {})
 
-    # The line phases are those at the centre tone, 100 and 300 MHz away
+    # Each product reaches the load through the line at its own frequency
     def output_dbm(f_hz):
+        _, _, line, _ = taps_in_place(amplifier, amplifier.point(f_hz))
         tones = {tap: phasor(time, currents[tap], f_hz, TONE_SETTLE, TONE_SETTLE + TONE_WINDOW)
-                 for tap in transfer}
-        return load_dbm(composed_output(transfer, tones))
+                 for tap in line}
+        return load_dbm(composed_output(line, tones))
 
     lower = (output_dbm(f1), output_dbm(2 * f1 - f2))
     upper = (output_dbm(f2), output_dbm(2 * f2 - f1))
