@@ -104,59 +104,44 @@ CORNERS     := tt ss_hot ss_cold ff_hot ff_cold
 COMMA       := ,
 CORNER_LIST := $(subst $() ,$(COMMA),$(CORNERS))
 PLOT         = $(VENV)/bin/python -m fretap.plot
-SPARAM_RUNS := build/signoff/fretap.sim.sparam/spec/sparam
-NOISE_RUNS  := build/signoff/fretap.sim.noise/spec/noise
-STEPPED     := build/signoff/fretap.sim.compression/spec/compression/tt/stepped.txt
-MODEL_RUN   := build/signoff/fretap.sim.model/spec/model/tt
 SIM          = signoff sim signoff/fretap.toml
 
-# The same window as the compression bench's post step
+# The plots and the characteristics table are drawn from the values and
+# records of the whole sign-off run (make signoff, or signoff run
+# signoff/fretap.toml), which these rules do not start
+RUN         := build/signoff/fretap/spec
+RUN_NAME    := signoff run signoff/fretap.toml
 STEP_WINDOW := --freq 8e9 --start 4e-6 --step 1e-9 --settle 0.4e-9
 
-# The model bench runs after the transistor plots are drawn, and its plots come
-# last, so a missing model stops the rule only there
-plots: netlist venv layout
-	$(SIM) sparam --corner $(CORNER_LIST) --samples 0 -j 2
-	$(SIM) noise --corner $(CORNER_LIST) --samples 0 -j 2
-	$(SIM) compression --corner tt --samples 0
-	$(PLOT) sparam $(SPARAM_RUNS)/tt/fretap.s2p doc/sparam_tt.png \
+plots: venv layout
+	$(PLOT) sparam $(RUN)/sparam/tt/fretap.s2p doc/sparam_tt.png \
 	    --title "Fretap S-parameters, extracted core, tt"
-	$(PLOT) corners $(foreach corner,$(CORNERS),$(corner)=$(SPARAM_RUNS)/$(corner)/fretap.s2p) \
+	$(PLOT) corners $(foreach corner,$(CORNERS),$(corner)=$(RUN)/sparam/$(corner)/fretap.s2p) \
 	    --output doc/sparam_corners.png --title "Fretap S-parameters at five corners, extracted core" \
-	    --run "$(SIM) sparam --corner $(CORNER_LIST) --samples 0"
-	$(PLOT) noise $(foreach corner,$(CORNERS),$(corner)=$(NOISE_RUNS)/$(corner)/amplifier_noise.txt) \
+	    --run "$(RUN_NAME)"
+	$(PLOT) noise $(foreach corner,$(CORNERS),$(corner)=$(RUN)/noise/$(corner)/amplifier_noise.txt) \
 	    --output doc/noise_figure.png --title "Fretap noise figure at five corners, extracted core" \
-	    --run "$(SIM) noise --corner $(CORNER_LIST) --samples 0"
-	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
-	$(SIM) model --corner tt --samples 0
-	$(PLOT) stability $(foreach corner,$(CORNERS),$(corner)=$(SPARAM_RUNS)/$(corner)/fretap.s2p) \
-	    --model $(MODEL_RUN)/model.s2p --output doc/stability.png \
-	    --title "Fretap stability, extracted core at five corners, model dashed" \
-	    --run "$(SIM) sparam --corner $(CORNER_LIST) --samples 0; $(SIM) model --corner tt --samples 0"
-	$(PLOT) compression $(STEPPED) --model $(MODEL_RUN)/model_compression.csv $(STEP_WINDOW) \
+	    --run "$(RUN_NAME)"
+	$(PLOT) stability $(foreach corner,$(CORNERS),$(corner)=$(RUN)/sparam/$(corner)/fretap.s2p) \
+	    --model $(RUN)/model/tt/model.s2p --output doc/stability.png \
+	    --title "Fretap stability, extracted core at five corners, model at tt dashed" \
+	    --run "$(RUN_NAME)"
+	$(PLOT) compression $(RUN)/compression/tt/stepped.txt \
+	    --model $(RUN)/model/tt/model_compression.csv $(STEP_WINDOW) \
 	    --output doc/compression.png --title "Fretap compression at 8 GHz, tt, extracted core and model" \
-	    --run "$(SIM) compression --corner tt --samples 0; $(SIM) model --corner tt --samples 0"
+	    --run "$(RUN_NAME)"
+	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
 
-# The model against the transistor benches at the five corners, in one sim
-# run. sim exits 1 on a missed row, which the page records, so only a higher
-# code stops the rule.
-MODEL_CHECK := model sparam noise compression
-
-model-check: netlist venv layout
-	@set -o pipefail; $(SIM) $(MODEL_CHECK) --corner $(CORNER_LIST) --samples 0 -j 2 \
-	    --out build/model_check | tee build/model_check.txt; \
-	status=$$?; [ $$status -le 1 ] || exit $$status
-	$(VENV)/bin/python -m fretap.model_check --runs build/model_check/spec $(CORNERS:%=--corner %) \
-	    --command "$(SIM) $(MODEL_CHECK) --corner $(CORNER_LIST) --samples 0" \
-	    --output runs/model_check.md
-
-# From the values of the whole sign-off run (make signoff or signoff run
-# signoff/fretap.toml), which this rule does not start
 characteristics: venv
-	$(VENV)/bin/python -m fretap.characteristics build/signoff/fretap/spec/values.csv \
-	    --config signoff/fretap.toml --command "signoff run signoff/fretap.toml" \
+	$(VENV)/bin/python -m fretap.characteristics $(RUN)/values.csv \
+	    --config signoff/fretap.toml --command "$(RUN_NAME)" \
 	    --source cell_y=schematic --source bvcer=schematic --source coil_q=schematic \
 	    --output doc/characteristics.rst
+
+# The model against the transistor benches at the five corners, from the same run
+model-check: venv
+	$(VENV)/bin/python -m fretap.model_check --runs $(RUN) $(CORNERS:%=--corner %) \
+	    --command "$(RUN_NAME)" --output runs/model_check.md
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI

@@ -295,3 +295,15 @@ them, all at tt in scratch folders unless a signoff command is named.
     tones of the model are now 400 MHz apart, each driven with the line's phases at its own
     frequency and composed through the line at the product's frequency, so their window is
     5 ns. This moved OIP3 at tt from 18.3 to 15.5 dBm, and to 13.8 dBm at ss_cold.
+
+4.9 Model run time at ff_hot
+    In the same CI run the model took up to 10 minutes a corner under load, and 2.8 minutes of
+    it at ff_hot were the core's 49 noise runs, each of which repeats the operating point with
+    gmin stepping there. The taps of different cells, and vline, correlate below 1e-3 of their
+    densities' geometric mean in the full 7 x 7 run at tt, so only each cell's base and
+    collector taps are now correlated (13 runs), which moved NF by 0.001 dB. The block runs and
+    the whole amplifier's runs go at once, and the large-signal decks run at reltol 1e-3, which
+    moved P1dB by 0.004 dB and OIP3 by 0.02 dB at ff_hot at 0.6 of the run time. Splitting the
+    stepped run in two halves that run at once was tried and dropped: a half that starts at a
+    large level lacks the bias shift that the levels before it build up over nanoseconds, and
+    P1dB fell from 8.55 to 7.66 dBm at tt.

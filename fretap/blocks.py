@@ -219,13 +219,24 @@ def sweep_lines(ports, output):
             f"wrdata {output} {names}", ".endc", ".end"]
 
 
-def noise_pairs(ports):
-    """Noise runs that give a correlation matrix: each port, then per pair
-    the difference and the quadrature sum."""
+def noise_pairs(ports, pairs=None):
+    """Noise runs that give a correlation matrix: each port, then for each
+    pair (every pair unless given) the difference and the quadrature sum."""
+    if pairs is None:
+        pairs = [(p, q) for p in range(ports) for q in range(p + 1, ports)]
     runs = [("self", p, p) for p in range(ports)]
-    runs += [(kind, p, q) for p in range(ports) for q in range(p + 1, ports)
-             for kind in ("difference", "quadrature")]
+    runs += [(kind, p, q) for p, q in pairs for kind in ("difference", "quadrature")]
     return runs
+
+
+def cell_pairs(taps):
+    """Pairs of taps of one cell (b1_2 and c2_2). Taps of different cells,
+    and vline, correlate below 1e-3 of their densities' geometric mean (all 21
+    pairs run at tt), so their pairs are left out: each noise run repeats the
+    operating point, which takes seconds at ff_hot."""
+    suffix = [tap.rpartition("_")[2] if "_" in tap else None for tap in taps]
+    return [(p, q) for p in range(len(taps)) for q in range(p + 1, len(taps))
+            if suffix[p] is not None and suffix[p] == suffix[q]]
 
 
 def tap_noise_lines(taps, f_hz):
@@ -251,14 +262,14 @@ def core_noise_deck(block, parameters, f_hz):
     lines += [".options sparse", ""]
     lines += core_lines(block)
     lines += tap_noise_lines(block.ports, f_hz)
-    lines += noise_control(len(block.ports), f_hz)
+    lines += noise_control(len(block.ports), f_hz, cell_pairs(block.ports))
     return lines
 
 
-def noise_control(ports, f_hz):
+def noise_control(ports, f_hz, pairs=None):
     # The noise analysis needs an input source, which nothing else uses
     lines = ["vquiet quiet 0 dc 0 ac 1", "rquiet quiet 0 1k noisy=0", "", ".control"]
-    for number, (kind, p, q) in enumerate(noise_pairs(ports), start=1):
+    for number, (kind, p, q) in enumerate(noise_pairs(ports, pairs), start=1):
         output = {"self": f"v(n{p + 1})",
                   "difference": f"v(n{p + 1},n{q + 1})",
                   "quadrature": f"v(n{p + 1},m{q + 1})"}[kind]
@@ -326,9 +337,9 @@ def read_sparameters(path, ports):
     return frequency, s
 
 
-def read_noise(folder, ports):
+def read_noise(folder, ports, pairs=None):
     """Correlation matrix of the taps' noise currents, A^2/Hz, one-sided."""
-    runs = noise_pairs(ports)
+    runs = noise_pairs(ports, pairs)
     power = []
     for number in range(1, len(runs) + 1):
         _, vectors = read_vectors(os.path.join(folder, f"noise_{number:03d}.txt"))
@@ -414,7 +425,9 @@ def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, 
     and level is the ngspice source text of v(level).
     """
     lines = prologue("Fretap cells in place, large signal", parameters)
-    lines += [".options method=gear reltol=1e-4", ""]
+    # reltol 1e-3 moved P1dB by 0.004 dB and OIP3 by 0.02 dB from 1e-4 at
+    # ff_hot, at 0.6 of the run time
+    lines += [".options method=gear reltol=1e-3", ""]
     lines += core_lines(block)
     lines += [f"vlevel level 0 {level}"]
     for tap, impedance in drives.items():

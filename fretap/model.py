@@ -318,18 +318,24 @@ def corner_temperature():
 
 
 def simulate_blocks(top, folder):
+    """Block runs and the whole amplifier's runs, all at once, one ngspice each."""
     _, parameters, instances = blocks.read_top(top)
     parts = blocks.split_blocks(instances)
     core, passives = parts[0], parts[1:]
 
-    blocks.run_ngspice(blocks.core_sparameter_deck(core, parameters), "core_s", folder)
+    runs = [(blocks.core_sparameter_deck(core, parameters), "core_s"),
+            (blocks.core_noise_deck(core, parameters, F_NOISE), "core_noise"),
+            (blocks.amplifier_sparameter_deck(top, F_S21), "amplifier_s"),
+            (blocks.amplifier_noise_deck(top, F_NOISE), "amplifier_noise")]
+    runs += [(blocks.passive_sparameter_deck(block, parameters, f"passive_{number}_s.txt"),
+              f"passive_{number}_s") for number, block in enumerate(passives)]
+    blocks.run_ngspice_together(runs, folder)
+
     frequency, s_core = blocks.read_sparameters(os.path.join(folder, "core_s.txt"),
                                                 len(core.ports))
     placements = [(admittance(s_core), core.ports)]
     for number, block in enumerate(passives):
         name = f"passive_{number}_s"
-        blocks.run_ngspice(blocks.passive_sparameter_deck(block, parameters, f"{name}.txt"),
-                           name, folder)
         f_block, s_block = blocks.read_sparameters(os.path.join(folder, f"{name}.txt"),
                                                    blocks.simulated_ports(block))
         ports = len(block.ports)
@@ -338,17 +344,14 @@ def simulate_blocks(top, folder):
             raise FigureError(f"{name}: sweep differs from the core's")
         placements += [(admittance(s_block), nodes) for nodes in block.placements]
 
-    blocks.run_ngspice(blocks.core_noise_deck(core, parameters, F_NOISE), "core_noise", folder)
-    correlation = blocks.read_noise(folder, len(core.ports))
+    correlation = blocks.read_noise(folder, len(core.ports), blocks.cell_pairs(core.ports))
     return core, parameters, frequency, placements, correlation
 
 
-def transistor_figures(top, folder):
-    blocks.run_ngspice(blocks.amplifier_sparameter_deck(top, F_S21), "amplifier_s", folder)
+def transistor_figures(folder):
     frequency, s = blocks.read_sparameters(os.path.join(folder, "amplifier_s.txt"), 2)
     if abs(frequency[0] - F_S21) > 1e-6 * F_S21:
         raise FigureError("amplifier_s.txt: not at the S21 frequency")
-    blocks.run_ngspice(blocks.amplifier_noise_deck(top, F_NOISE), "amplifier_noise", folder)
     _, vectors = read_vectors(os.path.join(folder, "amplifier_noise.txt"))
     inoise = float(vectors[0][0])
     factor = 1 + inoise ** 2 / (4 * BOLTZMANN * T_STANDARD * Z0)
@@ -369,9 +372,9 @@ def large_signal(core, parameters, amplifier, folder):
                     f"{PREROLL + (k + 1) * LEVEL_STEP:.6e} {source_amplitude(power):.9e}"]
     stop = PREROLL + len(levels) * LEVEL_STEP
     tone = [(F_LARGE, {tap: drive for tap, (drive, _) in drives.items()})]
-    stepped = blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tone,
-                                       f"pwl({' '.join(corners)})", stop, blocks.PROBES,
-                                       "stepped.txt")
+    runs = [(blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tone,
+                                      f"pwl({' '.join(corners)})", stop, blocks.PROBES,
+                                      "stepped.txt"), "stepped")]
 
     # Two tones, each driven with the line's phases at its own frequency and
     # set from the small-signal gain, so both runs go at once
@@ -385,7 +388,8 @@ def large_signal(core, parameters, amplifier, folder):
     two_tone = blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tones,
                                         f"dc {level:.9e}", TONE_SETTLE + TONE_WINDOW, {},
                                         "two_tone.txt")
-    blocks.run_ngspice_together([(stepped, "stepped"), (two_tone, "two_tone")], folder)
+    runs.append((two_tone, "two_tone"))
+    blocks.run_ngspice_together(runs, folder)
 
     time, level, currents, probes = read_record(os.path.join(folder, "stepped.txt"),
                                                 list(loads), blocks.PROBES)
@@ -452,7 +456,7 @@ def main(argv=None):
     nf_model = 10 * math.log10(amplifier_noise_factor(
         amplifier, amplifier.point(F_NOISE), placements, correlation, temperature))
     s21_model = float(db(network.s[amplifier.point(F_S21), 1, 0]))
-    s21_transistors, nf_transistors = transistor_figures(arguments.top, folder)
+    s21_transistors, nf_transistors = transistor_figures(folder)
 
     figures = [
         ("gt_8g_db", 10 * math.log10(gt)),

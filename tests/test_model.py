@@ -125,6 +125,13 @@ def test_tap_noise_correlation_from_ngspice(tmp_path):
     assert measured[0, 1].imag < 0
 
 
+def test_cell_pairs_join_taps_of_one_cell():
+    taps = ["b1_1", "b1_2", "c2_1", "c2_2", "vline"]
+    assert blocks.cell_pairs(taps) == [(0, 2), (1, 3)]
+    runs = blocks.noise_pairs(len(taps), blocks.cell_pairs(taps))
+    assert len(runs) == 5 + 2 * 2
+
+
 def test_missing_noise_run_fails(tmp_path):
     with pytest.raises(FigureError):
         blocks.read_noise(tmp_path, 2)
