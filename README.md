@@ -22,6 +22,10 @@ the bases of both stages, so the reference sets both currents and the supply set
 
 ## 1 Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its least, typical and
+greatest value over the corners, the typical curves, the bias, the model with its equations and
+the layout. The short table below gives the worst corner of each row.
+
 The core (three cells and the bias) is drawn in Magic and extracted; the coils, line pads,
 terminations and DC block outside it are schematic models, as the specification places them.
 Every figure in the extracted column was made by `signoff run signoff/fretap.toml`, which
@@ -47,9 +51,9 @@ five corners, with the corner named.
 | Start-up ratio, 100 us over fast ramp | 0.95 to 1.05 | not run | 1.000 (all) |
 | S21 at 10 GHz over mismatch (tt) | at least 11 dB | not run | 17.5 dB |
 | Ripple over mismatch (tt) | at most 2 dB | not run | 1.11 dB |
-| Output P1dB at 8 GHz (model) | at least 3 dBm | model not built | model not built |
-| OIP3 at 8 GHz (model, stretch) | at least 13 dBm | model not built | model not built |
-| Model against transistors, S21 at 10 GHz | at most 1 dB | model not built | model not built |
+| Output P1dB at 8 GHz (model) | at least 3 dBm | not run | 6.22 dBm (ss_cold) |
+| OIP3 at 8 GHz (model, stretch) | at least 13 dBm | not run | 13.8 dBm (ss_cold) |
+| Model against transistors, S21 at 10 GHz | at most 1 dB | not run | 0.008 dB (ff_hot) |
 
 The project's own rows, from the same run on the extracted core, are below.
 
@@ -73,8 +77,8 @@ core is 18.3 dB at tt, 14.6 dB at ss_hot and 21.8 dB at ff_cold.
 In the tran bench of the same run (extracted core), the bias follows the reference, which runs
 from 39 uA at ss_cold to 81 uA at ff_hot against 52.5 uA at tt. Ic2 of each cell is 8.6 mA at ss_cold, 12.2 mA at tt and 19.2 mA at ff_hot (1.9 mA an
 emitter), and the supply power 46 to 112 mW, of which only tt (67.8 mW) is held by the
-specification. The S-parameters at tt, on the extracted core, are plotted below from
-`signoff sim signoff/fretap.toml sparam --corner tt` by `make plots`.
+specification. The S-parameters at tt, on the extracted core, are plotted below from the same
+run by `make plots`.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -92,7 +96,9 @@ list in `signoff/pending`, which CI prints.
 | `make tt` | runs every bench at tt and prints the table |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs the shortest benches at the four corner crossings and writes `runs/crossings.md` (outside CI) |
-| `make plots` | writes `doc/sparam_tt.png` and `doc/layout.png` |
+| `make plots` | draws the datasheet's plots from the records of `signoff run signoff/fretap.toml`, and `doc/layout.png` |
+| `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the values of the same run |
+| `make model-check` | compares the model's S21, NF and P1dB with the transistor benches of the same run at the five corners and writes `runs/model_check.md` |
 
 `.ci/run` does the set-up, the tests and both sign-off runs from a clean clone.
 
@@ -120,13 +126,14 @@ corner. Figures come from the decks or from the `fretap` Python package.
 | Bench | Analysis | Figures |
 |---|---|---|
 | `sparam` | .sp 0.1 to 40 GHz with a bias tee | s21_10g_db, ripple_db, s11_max_db, s22_max_db, mu_min |
-| `noise` | .noise at 7 to 9 GHz, noiseless 50 ohm source and load | nf_8g_db, rn_ohm |
+| `noise` | .noise from 1 to 16 GHz, noiseless 50 ohm source and load | nf_8g_db, rn_ohm |
 | `tran` | power-up from a 1 us ramp, then -20 dBm at 10 GHz | idle_power_mw, gain_10g_db, iref_ua, Ic1 and Ic2 of each cell, bias_error_high_pct and bias_error_low_pct |
 | `startup` | 100 us and fast supply ramps | on_ratio, peak_ratio, settled_error_high_pct and settled_error_low_pct (vb1, vb2, Ic2) |
 | `compression` | power-up, then an 8 GHz tone raised 1 dB a nanosecond until 3 dB of compression | p1db_8g_dbm, Q2's peak Vce, least mean base current, internal Vbc of both stages |
 | `bvcer` | one cell, Q2's collector ramped on its own base network | bvcer_v, ib_reverse_v |
 | `cell_y` | .sp of one cell (schematic) with its peaking coil, bench bias | cin_8g_ff, cout_8g_ff, gout_min_ms, y21_flatness_db, pads |
 | `coil_q` | .op and .ac of one line coil | coil_rdc_ohm, coil_q_10g |
+| `model` | command bench `python -m fretap.model`: block runs on the extracted core composed with scikit-rf, cells in place for large signal, the whole amplifier at 10 GHz for comparison | gt_8g_db, ga_8g_db, gp_8g_db, k_min, mu_min, s21_error_db, nf_8g_db_model, p1db_8g_dbm, oip3_8g_dbm, Q2's peak Vce, base current and internal Vbc at the 1 dB point |
 
 ## 5 Layout
 
@@ -146,17 +153,19 @@ The core is 504 by 134.5 um (67,788 um2) and is built by `make layout` into
 
 ## 6 Open items and listed misses
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built
-yet: the scikit-rf model with its rows p1db and model_s21 and its planted fault, the design targets
-missed (ripple of 1.5 dB at every corner, NF of 7 dB at ss_hot) and the ripple over mismatch at
-ss_cold, which was run outside CI (`runs/mismatch_corners.md`). The pytest suite holds one listed
-miss, marked as an expected failure: `tests/test_tone.py::test_coarse_uneven_grid` reads a tone
-0.7 % low at 30 samples a period, so the transient benches force at least 100 samples a period.
+`signoff/pending` lists every row that is not met, with its best figure. Every row of the
+specification is met, so the list holds only the project's own design targets that were missed
+(ripple of 1.5 dB at every corner, NF of 7 dB at ss_hot, the bypass corner of Rt) and the ripple
+over mismatch at ss_cold, which was run outside CI (`runs/mismatch_corners.md`). The pytest suite
+holds one listed miss, marked as an expected failure: `tests/test_tone.py::test_coarse_uneven_grid`
+reads a tone 0.7 % low at 30 samples a period, so the transient benches force at least 100
+samples a period.
 
-Two faults are planted and caught: `tests/faults/end_coils_whole.patch` (the end coils of both lines
-at a whole section, caught by the ripple row) in `signoff/fretap.toml`, and
-`tests/faults/re2_strip_missing.patch` (Re2 drawn with nine of its ten strips, caught by lvs) in
-`signoff/fretap_core.toml`.
+Three faults are planted: `tests/faults/end_coils_whole.patch` (the end coils of both lines at a
+whole section, caught by the ripple row) and `tests/faults/q2_four_emitters.patch` (Q2 of every
+cell drawn from the four-emitter npn13G2 cell, in schematic and layout alike, caught by the
+model's p1db row) in `signoff/fretap.toml`, and `tests/faults/re2_strip_missing.patch` (Re2 drawn
+with nine of its ten strips, caught by lvs) in `signoff/fretap_core.toml`.
 
 Design failures and their fixes are kept in `doc/design_notes.rst`, the review findings with their
 coverage in `doc/design_review.rst`, and the crossings of the corners in `runs/crossings.md`.
