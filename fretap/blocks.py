@@ -31,6 +31,10 @@ COUPLER   = "1u"
 DC_FEED   = {"b1_1": "vline", "b1_2": "vline", "b1_3": "vline",
              "c2_1": "vdd", "c2_2": "vdd", "c2_3": "vdd"}
 
+# Output bias tee of the benches
+L_TEE     = 100e-9
+C_TEE     = 100e-12
+
 # Seconds an ngspice run of the model may take
 RUN_TIMEOUT = 900
 
@@ -469,7 +473,7 @@ def amplifier_sparameter_deck(top_path, f_hz):
     lines = prologue("Fretap on the transistors, S21", [])
     lines += amplifier_text(top_path)
     lines += ["xdut in out vdd 0 fretap", "vsup vdd 0 {vdd}",
-              "ltee vdd out 100n", "ctee out port2 100p",
+              f"ltee vdd out {L_TEE:g}", f"ctee out port2 {C_TEE:g}",
               f"vp1 in 0 dc 0 ac 1 portnum 1 z0 {Z0:g}",
               f"vp2 port2 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
               "", ".control", "set wr_singlescale",
@@ -485,7 +489,7 @@ def amplifier_noise_deck(top_path, f_hz):
     lines += [".options sparse"]
     lines += amplifier_text(top_path)
     lines += ["xdut in out vdd 0 fretap", "vsup vdd 0 {vdd}",
-              "ltee vdd out 100n", "ctee out load 100p", f"rload load 0 {Z0:g} noisy=0",
+              f"ltee vdd out {L_TEE:g}", f"ctee out load {C_TEE:g}", f"rload load 0 {Z0:g} noisy=0",
               "vsrc src 0 dc 0 ac 1", f"rsrc src in {Z0:g} noisy=0",
               "", ".control", f"noise v(load) vsrc lin 1 {f_hz:g} {f_hz:g}",
               "wrdata amplifier_noise.txt inoise_spectrum", ".endc", ".end"]

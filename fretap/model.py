@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from fretap import blocks
+from fretap import blocks, noise
 from fretap.compression import (dbm, extreme, least_level_mean, output_p1db,
                                 p1db_level)
 from fretap.figures import FigureError, emit, run
@@ -22,10 +22,6 @@ F_NOISE     = 8e9
 F_LARGE     = 8e9
 F_S21       = 10e9
 KELVIN      = 273.15
-
-# Output bias tee of the benches
-L_TEE       = 100e-9
-C_TEE       = 100e-12
 
 # Stepped tone: a small-signal level, then 1 dB steps of 1 ns from 6 dB below
 # the typical input 1 dB point to 6 dB above it. The small-signal level is held
@@ -98,11 +94,9 @@ class Amplifier:
         self.core_taps = list(core_taps)
 
         size = len(self.nodes)
-        self.y = np.zeros((len(self.frequency), size, size), dtype=complex)
         self.y_core = None
-        self.y_passive = np.zeros_like(self.y)
+        self.y_passive = np.zeros((len(self.frequency), size, size), dtype=complex)
         for y_block, nodes in placements:
-            stamp(self.y, y_block, self.index(nodes))
             if nodes == self.core_taps:
                 self.y_core = y_block
             else:
@@ -112,11 +106,9 @@ class Amplifier:
 
         # Output bias tee: the coil to the supply, the capacitor to port2
         omega = 2 * np.pi * self.frequency
-        tee = np.zeros_like(self.y)
-        tee[:, self.at("out"), self.at("out")] += 1 / (1j * omega * L_TEE)
-        stamp(tee, series(1j * omega * C_TEE), self.index(["out", "port2"]))
-        self.y += tee
-        self.y_passive += tee
+        self.y_passive[:, self.at("out"), self.at("out")] += 1 / (1j * omega * blocks.L_TEE)
+        stamp(self.y_passive, series(1j * omega * blocks.C_TEE), self.index(["out", "port2"]))
+        self.y = stamp(self.y_passive.copy(), self.y_core, self.index(self.core_taps))
 
     def at(self, node):
         if node not in self.nodes:
@@ -352,10 +344,9 @@ def transistor_figures(folder):
     frequency, s = blocks.read_sparameters(os.path.join(folder, "amplifier_s.txt"), 2)
     if abs(frequency[0] - F_S21) > 1e-6 * F_S21:
         raise FigureError("amplifier_s.txt: not at the S21 frequency")
-    _, vectors = read_vectors(os.path.join(folder, "amplifier_noise.txt"))
-    inoise = float(vectors[0][0])
-    factor = 1 + inoise ** 2 / (4 * BOLTZMANN * T_STANDARD * Z0)
-    return float(db(s[0, 1, 0])), 10 * math.log10(factor)
+    frequency, density = noise.read_density(os.path.join(folder, "amplifier_noise.txt"))
+    inoise = noise.density_at(frequency, density, F_NOISE)
+    return float(db(s[0, 1, 0])), noise.noise_figure_db(inoise, Z0)
 
 
 def large_signal(core, parameters, amplifier, folder):
