@@ -6,7 +6,7 @@ PYTHON  ?= /usr/bin/python3
 VENV    := build/venv
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES  := gain_cell bias coil termination
-BENCHES := sparam noise tran startup compression cell_y bvcer coil_q
+BENCHES := sparam noise tran startup compression cell_y bvcer coil_q ratings supply
 NETLISTS = $(LEAVES:%=build/netlist/%.spice) build/netlist/fretap_core.spice \
            build/netlist/passives.spice
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -15,7 +15,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl
 
-.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings clean
+.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split clean
 
 all: netlist venv layout
 
@@ -53,7 +53,7 @@ build/netlist/passives.spice: build/netlist/coil.spice build/netlist/termination
 # ------------------------------------------------------------------------------
 # Layout of the core
 # ------------------------------------------------------------------------------
-layout: build/layout/fretap_core.gds
+layout: build/layout/fretap_core.gds build/layout/contacts.csv
 
 build/layout/npn13G2_nx1.gds: layout/npn.py
 	@mkdir -p $(@D)
@@ -66,6 +66,11 @@ build/layout/fretap_core_magic.gds: $(LAYOUT) build/layout/npn13G2_nx1.gds
 
 build/layout/fretap_core.gds: build/layout/fretap_core_magic.gds layout/extblock.py
 	klayout -zz -r layout/extblock.py -rd source=$< -rd target=$@
+
+# Contacts of every resistor cell and the supply straps' widths, for the
+# ratings bench; straps.csv is written beside contacts.csv
+build/layout/contacts.csv: build/layout/fretap_core.gds layout/contacts.py
+	klayout -zz -r layout/contacts.py -rd gds=$< -rd out=$(@D)
 
 # ------------------------------------------------------------------------------
 # Python environment and tests
@@ -161,6 +166,21 @@ crossings: netlist venv layout
 	done
 	$(VENV)/bin/python -m fretap.crossings $(CROSSINGS:%=build/crossings/%/spec/values.csv) \
 	    --config runs/crossings.toml $(CROSSING_BENCHES:%=--bench %) --output runs/crossings.md
+
+# ------------------------------------------------------------------------------
+# Gain spread over PVT, one model group at a time, outside CI
+# ------------------------------------------------------------------------------
+SPLIT_ENDS    := ss_hot ff_cold
+SPLIT_GROUPS  := hbt_typ res_typ cap_typ mos_tt temp_27 vdd_1v2
+SPLIT_CORNERS := $(foreach end,$(SPLIT_ENDS),$(end) $(SPLIT_GROUPS:%=$(end)_%))
+
+gain-split: netlist venv layout
+	@mkdir -p build/gain_split
+	signoff sim runs/gain_split.toml sparam --corner $(subst $() ,$(COMMA),$(SPLIT_CORNERS)) \
+	    --samples 0 -j 4 --out build/gain_split | tee build/gain_split/sim.txt; \
+	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
+	$(VENV)/bin/python -m fretap.split build/gain_split/spec/values.csv \
+	    $(SPLIT_ENDS:%=--end %) --output runs/gain_split.md
 
 signoff: netlist venv layout
 	for config in signoff/*.toml; do \
