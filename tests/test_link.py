@@ -1,0 +1,294 @@
+# ------------------------------------------------------------------------------
+# test_link.py    PRBS7 eye, group delay and the tran source
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from fretap import link
+from fretap.figures import FigureError
+from fretap.sparam import read_network
+
+CASES = Path(__file__).parent / "cases"
+
+BIT = 1 / 32e9
+EDGE = 12e-12
+GRID = 32
+PERIOD = 127 * BIT
+FC = 7e9
+TAU = 1 / (2 * math.pi * FC)
+FREQUENCY = np.linspace(0.1e9, 40e9, 400)
+
+
+# ------------------------------------------------------------------------------
+# Reference pattern and eye, apart from the module
+# ------------------------------------------------------------------------------
+def register_bits(count=127):
+    """x^7 + x^6 + 1 from an all-ones register, taps at stages 7 and 6."""
+    register = [1] * 7
+    bits = []
+    for _ in range(count):
+        bit = register[6] ^ register[5]
+        bits.append(bit)
+        register = [bit] + register[:6]
+    return np.array(bits)
+
+
+BITS = register_bits()
+
+
+def opening_by_loop(response, bits):
+    """Best (least one - largest zero) / (mean one - mean zero) over the instants."""
+    samples_per_bit = len(response) // len(bits)
+    best = -math.inf
+    for instant in range(len(response)):
+        index = (np.arange(len(bits)) * samples_per_bit + instant) % len(response)
+        ones, zeros = response[index][bits == 1], response[index][bits == 0]
+        spread = ones.mean() - zeros.mean()
+        if spread > 0:
+            best = max(best, (ones.min() - zeros.max()) / spread)
+    return best
+
+
+def source_level(time):
+    """Linear-edged NRZ of BITS, levels 0 and 1, bit n ramping in from n BIT."""
+    count = np.floor(time / BIT + 1e-9).astype(int)
+    into = np.clip((time - count * BIT) / EDGE, 0.0, 1.0)
+    now, before = BITS[count % 127], BITS[(count - 1) % 127]
+    return before + (now - before) * into
+
+
+def rc_response(times, tau=TAU):
+    """Exact one-pole response to the source at the given times, from 0 V at time 0.
+
+    The source is straight between its breakpoints, which are all stepped on,
+    so each step has the closed-form response to a ramp.
+    """
+    times = np.asarray(times, dtype=float)
+    bit_starts = np.arange(int(times.max() / BIT) + 2) * BIT
+    steps = np.unique(np.concatenate(([0.0], times, bit_starts, bit_starts + EDGE)))
+    steps = steps[steps <= times.max()]
+    steps = steps[np.concatenate(([True], np.diff(steps) > 1e-18))]
+    level = source_level(steps)
+
+    output = np.empty(steps.size)
+    output[0] = 0.0
+    for k in range(steps.size - 1):
+        width = steps[k + 1] - steps[k]
+        slope = (level[k + 1] - level[k]) / width
+        settled = -math.expm1(-width / tau)
+        output[k + 1] = (output[k] * (1 - settled) + level[k] * settled
+                         + slope * (width - tau * settled))
+    return np.interp(times, steps, output)
+
+
+def truncated_response(transfer, top=40e9):
+    """Fourier series of the source through transfer(f), cut above top, on the grid.
+
+    Each edge is a unit ramp, whose derivative is a box of width EDGE, so the
+    coefficients are taken in closed form rather than from samples.
+    """
+    harmonics = np.arange(1, int(top * PERIOD) + 1)
+    f = harmonics / PERIOD
+    steps = BITS - np.roll(BITS, 1)
+    edges = np.exp(-2j * math.pi * np.outer(f, np.arange(127) * BIT)) @ steps
+    ramp = np.sinc(f * EDGE) * np.exp(-1j * math.pi * f * EDGE) / (2j * math.pi * f)
+    coefficients = edges * ramp / PERIOD * transfer(f)
+    time = np.arange(127 * GRID) * BIT / GRID
+    series = np.exp(2j * math.pi * np.outer(time, f)) @ coefficients
+    return BITS.mean() * transfer(0.0).real + 2 * series.real
+
+
+def channel(s21, frequency=FREQUENCY):
+    s = np.zeros((frequency.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s21
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
+
+
+def lowpass(f):
+    return 1 / (1 + 1j * np.asarray(f) / FC)
+
+
+@pytest.fixture(scope="module")
+def rc_exact():
+    times = 2 * PERIOD + np.arange(127 * GRID) * BIT / GRID
+    return opening_by_loop(rc_response(times), BITS)
+
+
+# ------------------------------------------------------------------------------
+# PRBS7
+# ------------------------------------------------------------------------------
+def test_prbs7_period_and_weight():
+    bits = link.prbs7()
+    assert bits.size == 127
+    assert bits.sum() == 64
+    assert np.array_equal(bits, BITS)
+    # b[n] = b[n - 6] xor b[n - 7] round the period
+    assert np.array_equal(bits, np.roll(bits, 6) ^ np.roll(bits, 7))
+    windows = {tuple(np.roll(bits, -n)[:7]) for n in range(127)}
+    assert len(windows) == 127
+
+
+def test_every_seed_is_a_rotation():
+    reference = link.prbs7()
+    for seed in (1, 0x40, 0x55):
+        bits = link.prbs7(seed)
+        assert any(np.array_equal(bits, np.roll(reference, n)) for n in range(127))
+    with pytest.raises(FigureError):
+        link.prbs7(0)
+
+
+# ------------------------------------------------------------------------------
+# Eye of a flat channel
+# ------------------------------------------------------------------------------
+@pytest.mark.xfail(strict=True, reason="the cut at the data's 40 GHz top rings the ideal "
+                                       "12 ps edges, so a flat channel reads 0.929")
+def test_flat_channel_reads_near_one():
+    assert link.eye_32g(read_network(str(CASES / "link_flat.s2p"))) >= 0.95
+
+
+def test_flat_channel_reads_the_cut_ideal_eye():
+    ideal = opening_by_loop(truncated_response(lambda f: np.ones_like(f)), BITS)
+    assert ideal == pytest.approx(0.928, abs=0.002)
+    assert link.eye_32g(read_network(str(CASES / "link_flat.s2p"))) == pytest.approx(ideal, abs=0.003)
+
+
+def test_flat_channel_group_delay():
+    network = read_network(str(CASES / "link_flat.s2p"))
+    assert link.group_delay_ps(network) < 0.01
+    f, delay = link.group_delay_band(network, 1e9, 16e9)
+    assert f[0] == 1e9 and f[-1] == 16e9
+    assert delay == pytest.approx(50e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("gain", [0.1, 10.0])
+def test_gain_does_not_change_the_eye(gain):
+    reference = link.eye_32g(channel(lowpass(FREQUENCY)))
+    assert link.eye_32g(channel(gain * lowpass(FREQUENCY))) == pytest.approx(reference, abs=1e-9)
+
+
+def test_inverted_channel_has_no_eye():
+    assert link.eye_32g(channel(-np.exp(-2j * math.pi * FREQUENCY * 50e-12))) < 0
+    assert link.eye_32g(channel(-lowpass(FREQUENCY))) < 0
+
+
+# ------------------------------------------------------------------------------
+# Best instant early and late in the period
+# ------------------------------------------------------------------------------
+# Harmonics of the pattern fall on every fourth point, so a delay of most of a
+# period needs no interpolation
+FINE = np.arange(1, 641) / (4 * PERIOD)
+
+
+def fine_delay(delay):
+    return link.linear_response(channel(np.exp(-2j * math.pi * FINE * delay), FINE))
+
+
+@pytest.mark.parametrize("bits_late", [60, 120, 126])
+def test_best_instant_follows_the_delay(bits_late):
+    early, early_instant = link.eye_opening(*fine_delay(10e-12))
+    centre = (10e-12 + (BIT + EDGE) / 2) / (BIT / GRID)
+    assert abs(early_instant - centre) < GRID / 4
+
+    opening, instant = link.eye_opening(*fine_delay(10e-12 + bits_late * BIT))
+    assert opening == pytest.approx(early, abs=1e-6)
+    assert instant == (early_instant + bits_late * GRID) % (127 * GRID)
+
+
+@pytest.mark.parametrize("shift", [3, 4000, 4060])
+def test_openings_pick_the_open_instant(shift):
+    # Triangles two bits wide, so only the centre of a bit is free of its neighbours
+    bits = link.prbs7()
+    pulse = np.maximum(0.0, 1 - np.abs(np.arange(127 * GRID) - GRID) / GRID)
+    impulses = np.zeros(127 * GRID)
+    impulses[np.arange(127) * GRID] = bits
+    response = np.fft.irfft(np.fft.rfft(impulses) * np.fft.rfft(pulse), n=impulses.size)
+    response = np.roll(response, shift - GRID // 2)
+
+    opening, instant = link.eye_opening(response, bits)
+    assert opening == pytest.approx(1.0, abs=1e-9)
+    assert instant == (shift + GRID // 2) % response.size
+    assert np.sum(link.openings(response, bits) > 1 - 1e-9) == 1
+    assert opening == pytest.approx(opening_by_loop(response, bits))
+
+
+# ------------------------------------------------------------------------------
+# One-pole low-pass
+# ------------------------------------------------------------------------------
+def test_exact_rc_eye_is_partly_closed(rc_exact):
+    assert 0.5 < rc_exact < 0.6
+
+
+@pytest.mark.xfail(strict=True, reason="the cut at 40 GHz closes the linear eye of the "
+                                       "7 GHz pole by 0.034, 6 % of the exact 0.559")
+def test_lowpass_reads_the_exact_rc_eye(rc_exact):
+    eye = link.eye_32g(read_network(str(CASES / "link_lowpass.s2p")))
+    assert eye == pytest.approx(rc_exact, rel=0.03)
+
+
+def test_lowpass_reads_the_cut_rc_eye(rc_exact):
+    cut = opening_by_loop(truncated_response(lowpass), BITS)
+    eye = link.eye_32g(read_network(str(CASES / "link_lowpass.s2p")))
+    assert eye == pytest.approx(cut, abs=0.003)
+    assert rc_exact - 0.05 < eye < rc_exact
+
+
+def test_lowpass_group_delay_closed_form():
+    network = read_network(str(CASES / "link_lowpass.s2p"))
+    f, delay = link.group_delay_band(network, 1e9, 16e9)
+    expected = TAU / (1 + (f / FC) ** 2)
+    assert delay == pytest.approx(expected, abs=0.01e-12)
+    variation = (expected[0] - expected[-1]) * 1e12
+    assert variation == pytest.approx(18.629, abs=0.001)
+    assert link.group_delay_ps(network) == pytest.approx(variation, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_group_delay_rising_and_falling(sign):
+    # Delay 30 ps plus or minus 1 ps a GHz
+    slope = sign * 1e-21
+    phase = -2 * math.pi * FREQUENCY * 30e-12 - math.pi * slope * FREQUENCY ** 2
+    network = channel(np.exp(1j * phase))
+    f, delay = link.group_delay_band(network, 1e9, 16e9)
+    assert delay == pytest.approx(30e-12 + slope * f, abs=1e-18)
+    assert link.group_delay_ps(network) == pytest.approx(15.0, abs=1e-6)
+    assert link.group_delay_ps(network, 2e9, 5.05e9) == pytest.approx(3.05, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Files the figures refuse
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, message", [
+    ("link_swapped.s2p", "swapped"),
+    ("link_garbled.s2p", "not a readable Touchstone"),
+    ("link_narrow.s2p", "data span"),
+    ("link_from_1g.s2p", "data span"),
+    ("link_coarse.s2p", "too coarse"),
+    ("link_none.s2p", "no such file"),
+])
+def test_bad_files_fail(case, message):
+    with pytest.raises(FigureError, match=message):
+        link.eye_32g(read_network(str(CASES / case)))
+    if case not in ("link_from_1g.s2p", "link_coarse.s2p"):
+        with pytest.raises(FigureError, match=message):
+            link.group_delay_ps(read_network(str(CASES / case)))
+
+
+@pytest.mark.parametrize("case", ["link_from_1g.s2p", "link_coarse.s2p"])
+def test_group_delay_needs_a_fine_grid(case):
+    with pytest.raises(FigureError, match="too coarse"):
+        link.group_delay_ps(read_network(str(CASES / case)))
+
+
+def test_swapped_ports_fail_at_one_point():
+    s12 = np.zeros(FREQUENCY.size)
+    s12[FREQUENCY == 8e9] = 0.9
+    network = channel(np.ones(FREQUENCY.size))
+    network.s[:, 0, 1] = s12
+    with pytest.raises(FigureError, match="swapped"):
+        link.eye_32g(network)
+    network.s[:, 0, 1] = s12 / 3.2
+    assert link.eye_32g(network) > 0.9
