@@ -201,6 +201,8 @@ def operating_gain(s, gamma_load=0.0):
 # Command line
 # ------------------------------------------------------------------------------
 def figures(network):
+    from fretap.link import eye_32g, group_delay_ps
+
     if not covers(network, *STABILITY_BAND):
         raise FigureError(f"data span {network.f[0]:g} to {network.f[-1]:g} Hz, "
                           f"figures need {STABILITY_BAND[0]:g} to {STABILITY_BAND[1]:g} Hz")
@@ -210,14 +212,17 @@ def figures(network):
         ("s11_max_db", max_db(network, *MATCH_BAND, "s11")),
         ("s22_max_db", max_db(network, *MATCH_BAND, "s22")),
         ("mu_min",     mu_min(network, *STABILITY_BAND)),
+        ("eye_32g",        eye_32g(network)),
+        ("group_delay_ps", group_delay_ps(network)),
     ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m fretap.sparam",
-        description="S21 at 10 GHz, ripple and match from 1 to 16 GHz, and least mu "
-                    "from 0.1 to 40 GHz of a 2-port Touchstone file.")
+        description="S21 at 10 GHz, ripple and match from 1 to 16 GHz, least mu from "
+                    "0.1 to 40 GHz, the 32 Gb/s PRBS7 eye opening and the group delay "
+                    "variation from 1 to 16 GHz of a 2-port Touchstone file.")
     parser.add_argument("file", help="Touchstone file (.s2p), as written by ngspice wrs2p")
     arguments = parser.parse_args(argv)
     emit(figures(read_network(os.fspath(arguments.file))))

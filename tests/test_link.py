@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import skrf
 
-from fretap import link
+from fretap import link, sparam
 from fretap.figures import FigureError
 from fretap.sparam import read_network
 
@@ -292,3 +292,24 @@ def test_swapped_ports_fail_at_one_point():
         link.eye_32g(network)
     network.s[:, 0, 1] = s12 / 3.2
     assert link.eye_32g(network) > 0.9
+
+
+# ------------------------------------------------------------------------------
+# sparam command line
+# ------------------------------------------------------------------------------
+def test_sparam_prints_the_link_figures(capsys):
+    assert sparam.run("test", sparam.main, [str(CASES / "link_lowpass.s2p")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["s21_10g_db", "ripple_db", "s11_max_db", "s22_max_db", "mu_min",
+                     "eye_32g", "group_delay_ps"]
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert values["s21_10g_db"] == pytest.approx(-10 * math.log10(1 + (10 / 7) ** 2), abs=1e-4)
+    assert values["eye_32g"] == pytest.approx(0.525, abs=0.003)
+    assert values["group_delay_ps"] == pytest.approx(18.629, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["link_swapped.s2p", "link_garbled.s2p", "link_none.s2p"])
+def test_sparam_fails_on_bad_files(capsys, case):
+    assert sparam.run("test", sparam.main, [str(CASES / case)]) == 1
+    assert capsys.readouterr().out == ""
