@@ -1,13 +1,15 @@
 # ------------------------------------------------------------------------------
 # link.py    Serial-link eye and group delay
 # ------------------------------------------------------------------------------
+import argparse
 import math
 import warnings
 
 import numpy as np
 
-from fretap.figures import FigureError
+from fretap.figures import FigureError, emit, frequency_tag, run
 from fretap.sparam import EDGE_TOLERANCE, MATCH_BAND, band, covers, db
+from fretap.wrdata import read_vectors
 
 # PRBS7, x^7 + x^6 + 1
 PATTERN_BITS      = 127
@@ -223,3 +225,151 @@ def group_delay_ps(network, f1=GROUP_DELAY_BAND[0], f2=GROUP_DELAY_BAND[1]):
     check_forward(network)
     _, delay = group_delay_band(network, f1, f2)
     return float(delay.max() - delay.min()) * 1e12
+
+
+# ------------------------------------------------------------------------------
+# Transient source and record
+# ------------------------------------------------------------------------------
+def pwl_points(bits, bit_time=BIT_TIME, edge=EDGE, low=0.0, high=1.0, start=0.0):
+    """Breakpoints of one pattern period from start, as (time, value) pairs.
+
+    The period starts and ends at the last bit's level, so that repeating it
+    from start joins without a step. A point at time 0 holds that level
+    until start.
+    """
+    _check_edge(bit_time, edge)
+    if low == high:
+        raise FigureError(f"low and high levels are both {low:g} V")
+    if start < 0:
+        raise FigureError(f"start {start:g} s must not be negative")
+    bits = np.asarray(bits, dtype=int)
+    levels = np.where(bits == 1, high, low)
+
+    points = [(start, levels[-1])]
+    for index in range(bits.size):
+        if levels[index] != levels[index - 1]:
+            begin = start + index * bit_time
+            if begin > points[-1][0]:
+                points.append((begin, levels[index - 1]))
+            points.append((begin + edge, levels[index]))
+    points.append((start + bits.size * bit_time, levels[-1]))
+    if start > 0:
+        points.insert(0, (0.0, levels[-1]))
+    return points
+
+
+def pwl_source(name, positive, negative, bits, bit_time=BIT_TIME, edge=EDGE, low=0.0, high=1.0,
+               start=0.0, pairs_per_line=4):
+    """ngspice voltage source line repeating the pattern forever from start."""
+    if not name.lower().startswith("v"):
+        raise FigureError(f"source name '{name}' must start with v")
+    points = pwl_points(bits, bit_time, edge, low, high, start)
+    texts = [f"{time:.12g} {value:.12g}" for time, value in points]
+    lines = [f"{name} {positive} {negative} pwl("]
+    for first in range(0, len(texts), pairs_per_line):
+        lines.append("+ " + " ".join(texts[first:first + pairs_per_line]))
+    lines.append(f"+ ) r={start:.12g}")
+    return lines
+
+
+def write_pwl(path, name, positive, negative, bit_time=BIT_TIME, edge=EDGE, low=0.0, high=1.0,
+              start=0.0, seed=PRBS7_SEED):
+    bits = prbs7(seed)
+    lines = [f"* PRBS7 seed 0x{seed:02X}, {1 / bit_time / 1e9:.6g} Gb/s, "
+             f"{edge * 1e12:.6g} ps edges, {low:g} to {high:g} V from {start:g} s"]
+    lines += pwl_source(name, positive, negative, bits, bit_time, edge, low, high, start)
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def record_response(time, value, start, stop, bit_time=BIT_TIME,
+                    samples_per_bit=SAMPLES_PER_BIT):
+    """The record over the whole pattern periods from start, on the eye grid."""
+    if bit_time <= 0:
+        raise FigureError(f"bit time {bit_time:g} s must be positive")
+    period = PATTERN_BITS * bit_time
+    if not start < stop:
+        raise FigureError(f"window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1] * (1 + EDGE_TOLERANCE):
+        raise FigureError(f"window {start:g} to {stop:g} s is outside the record "
+                          f"({time[0]:g} to {time[-1]:g} s)")
+    periods = math.floor((stop - start) / period * (1 + 1e-9))
+    if periods < 1:
+        raise FigureError(f"window {start:g} to {stop:g} s holds no whole pattern period "
+                          f"of {period:g} s")
+    count = periods * PATTERN_BITS * samples_per_bit
+    grid = start + np.arange(count) * bit_time / samples_per_bit
+    return np.interp(grid, time, value), periods
+
+
+def read_record(path, start, stop, bit_time=BIT_TIME, out=1, seed=PRBS7_SEED):
+    """Response on the eye grid and the matching bits of a tran record's window.
+
+    The window's periods are laid end to end, and every bit of every period
+    is one trace. The window need not start on a bit, because the eye tries
+    every instant of the period.
+    """
+    time, vectors = read_vectors(path)
+    if not 1 <= out <= len(vectors):
+        raise FigureError(f"{path}: --out {out} asked for, file holds {len(vectors)} vectors")
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise FigureError(f"{path}: time values are not increasing")
+
+    # ngspice writes the PWL repeat point more than once, so a repeated time
+    # keeps its last sample
+    keep = np.append(np.diff(time) > 0, True)
+    response, periods = record_response(time[keep], vectors[out - 1][keep], start, stop, bit_time)
+    return response, np.tile(prbs7(seed), periods)
+
+
+def record_eye(path, start, stop, bit_time=BIT_TIME, out=1, seed=PRBS7_SEED):
+    """Eye opening of a tran record, as eye_opening defines it."""
+    return eye_opening(*read_record(path, start, stop, bit_time, out, seed))[0]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def _pwl(arguments):
+    write_pwl(arguments.output, arguments.name, arguments.nodes[0], arguments.nodes[1],
+              arguments.bit_time, arguments.edge, arguments.low, arguments.high, arguments.start)
+
+
+def _tran(arguments):
+    opening = record_eye(arguments.file, arguments.start, arguments.stop, arguments.bit_time,
+                         arguments.out)
+    emit([(f"eye_{frequency_tag(1 / arguments.bit_time)}", opening)])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m fretap.link",
+        description="PRBS7 source for an ngspice tran run, and the eye opening of its record.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("pwl", help="ngspice include file of a repeating PRBS7 source")
+    sub.add_argument("output", help="include file to write")
+    sub.add_argument("--name", default="vbits", help="source name (default vbits)")
+    sub.add_argument("--nodes", nargs=2, default=["in", "0"], metavar=("POSITIVE", "NEGATIVE"),
+                     help="source nodes (default in 0)")
+    sub.add_argument("--bit-time", type=float, default=BIT_TIME, help="bit time in s")
+    sub.add_argument("--edge", type=float, default=EDGE, help="transition time in s")
+    sub.add_argument("--low", type=float, default=0.0, help="level of a zero in V")
+    sub.add_argument("--high", type=float, default=1.0, help="level of a one in V")
+    sub.add_argument("--start", type=float, default=0.0, help="start of the first period in s")
+    sub.set_defaults(action=_pwl)
+
+    sub = commands.add_parser("tran", help="eye opening of a wrdata record of a PRBS7 tran run")
+    sub.add_argument("file", help="wrdata file of the tran vectors")
+    sub.add_argument("--start", type=float, required=True, help="window start in s")
+    sub.add_argument("--stop", type=float, required=True, help="window stop in s")
+    sub.add_argument("--bit-time", type=float, default=BIT_TIME, help="bit time in s")
+    sub.add_argument("--out", type=int, default=1, help="vector number of the output (default 1)")
+    sub.set_defaults(action=_tran)
+
+    arguments = parser.parse_args(argv)
+    arguments.action(arguments)
+
+
+if __name__ == "__main__":
+    raise SystemExit(run("fretap.link", main))

@@ -2,6 +2,7 @@
 # test_link.py    PRBS7 eye, group delay and the tran source
 # ------------------------------------------------------------------------------
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -313,3 +314,103 @@ def test_sparam_prints_the_link_figures(capsys):
 def test_sparam_fails_on_bad_files(capsys, case):
     assert sparam.run("test", sparam.main, [str(CASES / case)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# PWL source
+# ------------------------------------------------------------------------------
+def read_pwl(path):
+    text = Path(path).read_text()
+    statement = " ".join(line.lstrip("+") for line in text.splitlines() if not line.startswith("*"))
+    match = re.fullmatch(r"\s*(\S+) (\S+) (\S+) pwl\(([^)]*)\)\s*r=(\S+)\s*", statement)
+    assert match, statement
+    numbers = np.array([float(token) for token in match.group(4).split()])
+    return match.group(1, 2, 3), numbers[0::2], numbers[1::2], float(match.group(5))
+
+
+@pytest.mark.parametrize("start", [0.0, 1.3e-9])
+def test_pwl_breakpoints_carry_the_pattern(tmp_path, start):
+    bit, edge, low, high = 50e-12, 10e-12, -0.1, 0.3
+    path = tmp_path / "bits.inc"
+    argv = ["pwl", str(path), "--name", "vdata", "--nodes", "src", "0", "--bit-time", str(bit),
+            "--edge", str(edge), "--low", str(low), "--high", str(high), "--start", str(start)]
+    assert link.run("test", link.main, argv) == 0
+    names, time, value, repeat = read_pwl(path)
+    assert names == ("vdata", "src", "0")
+    assert repeat == start
+    assert np.all(np.diff(time) > 0)
+    assert time[0] == 0.0 and time[-1] == pytest.approx(start + 127 * bit, rel=1e-12)
+    assert value[time == repeat] == value[-1]
+
+    middle = start + (np.arange(127) + 0.5) * bit + edge / 2
+    assert np.array_equal(np.interp(middle, time, value), np.where(BITS == 1, high, low))
+
+    # Every change of level is one ramp of the edge, from the start of a bit
+    ramps = np.nonzero(np.diff(value))[0]
+    assert len(ramps) == np.count_nonzero(BITS != np.roll(BITS, 1))
+    assert np.diff(time)[ramps] == pytest.approx(edge, rel=1e-9)
+    bits_in = (time[ramps] - start) / bit
+    assert bits_in == pytest.approx(np.round(bits_in), abs=1e-9)
+
+
+@pytest.mark.parametrize("options", [
+    ["--edge", "40e-12"],
+    ["--edge", "0"],
+    ["--low", "1", "--high", "1"],
+    ["--name", "ibits"],
+    ["--start=-1e-9"],
+])
+def test_pwl_options_refused(tmp_path, options):
+    path = tmp_path / "bits.inc"
+    assert link.run("test", link.main, ["pwl", str(path), "--bit-time", "31.25e-12", *options]) == 1
+    assert not path.exists()
+
+
+# ------------------------------------------------------------------------------
+# Eye of a tran record
+# ------------------------------------------------------------------------------
+def write_record(path, stop, step=BIT / 41, repeat=None):
+    time = np.arange(0.0, stop, step)
+    output = rc_response(time)
+    if repeat is not None:
+        index = int(np.searchsorted(time, repeat))
+        time = np.insert(time, index, [time[index]] * 2)
+        output = np.insert(output, index, [output[index]] * 2)
+    np.savetxt(path, np.column_stack((time, output)), fmt="%.12e")
+
+
+def test_record_eye_matches_the_exact_rc(tmp_path, rc_exact):
+    path = tmp_path / "prbs.txt"
+    write_record(path, 3.2 * PERIOD, repeat=2 * PERIOD)
+    opening = link.record_eye(str(path), 0.9 * PERIOD + 0.37e-12, 3.1 * PERIOD)
+    assert opening == pytest.approx(rc_exact, abs=0.002)
+
+
+def test_record_command_prints_the_eye(tmp_path, capsys):
+    path = tmp_path / "prbs.txt"
+    write_record(path, 2.2 * PERIOD)
+    argv = ["tran", str(path), "--start", str(PERIOD), "--stop", str(2.1 * PERIOD)]
+    assert link.run("test", link.main, argv) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "eye_32g" and 0.5 < float(value) < 0.6
+
+
+@pytest.mark.parametrize("start, stop", [
+    (1.2 * PERIOD, 2.1 * PERIOD),
+    (0.5 * PERIOD, 2.5 * PERIOD),
+    (1.0 * PERIOD, 0.5 * PERIOD),
+])
+def test_record_window_needs_a_whole_period(tmp_path, start, stop):
+    path = tmp_path / "prbs.txt"
+    write_record(path, 2.2 * PERIOD)
+    with pytest.raises(FigureError):
+        link.record_eye(str(path), start, stop)
+
+
+def test_record_running_backwards_fails(tmp_path):
+    path = tmp_path / "prbs.txt"
+    time = np.linspace(0.0, 2 * PERIOD, 1000)
+    time[500] = time[498]
+    np.savetxt(path, np.column_stack((time, np.sin(time / BIT))))
+    with pytest.raises(FigureError, match="not increasing"):
+        link.record_eye(str(path), 0.0, 1.5 * PERIOD)
