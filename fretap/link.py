@@ -141,6 +141,28 @@ def eye_opening(response, bits):
     return float(by_instant[best]), best
 
 
+def eye_traces(response, bits, instant, bits_shown=2):
+    """One trace a bit, bits_shown bit times long and centred on the instant.
+
+    Returns the offsets from the instant in bit times and the traces, scaled
+    so that the mean levels of the zeros and of the ones at the instant are 0
+    and 1.
+    """
+    response = np.asarray(response, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    samples_per_bit = response.size // bits.size
+    half = bits_shown * samples_per_bit // 2
+    offsets = np.arange(-half, half + 1)
+    starts = np.arange(bits.size) * samples_per_bit + instant
+    traces = response[(starts[:, None] + offsets[None, :]) % response.size]
+
+    centre = traces[:, half]
+    zero, one = centre[bits == 0].mean(), centre[bits == 1].mean()
+    if not one > zero:
+        raise FigureError("the ones do not lie above the zeros at the instant")
+    return offsets / samples_per_bit, (traces - zero) / (one - zero)
+
+
 def linear_response(network, bit_time=BIT_TIME, edge=EDGE, samples_per_bit=SAMPLES_PER_BIT,
                     seed=PRBS7_SEED):
     """One period of the PRBS7 response through S21 on the eye grid, and the bits."""

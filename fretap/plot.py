@@ -8,7 +8,7 @@ import os
 
 import numpy as np
 
-from fretap import compression, noise
+from fretap import compression, link, noise
 from fretap.figures import FigureError, check_input_file, parse_number, run
 from fretap.sparam import (EDGE_TOLERANCE, MATCH_BAND, STABILITY_BAND, band, db, mu,
                            read_network, rollett_k)
@@ -144,6 +144,23 @@ def compression_sweep(powers):
     small_signal_gain = powers[0, 1] - powers[0, 0]
     p1db_in = p1db_out - small_signal_gain + compression.COMPRESSION_DB
     return Sweep(powers[:, 0], powers[:, 1], p1db_in, p1db_out)
+
+
+def eye_curves(response, bits):
+    """(time from the best instant in ps, normalised traces, opening) of an eye."""
+    opening, instant = link.eye_opening(response, bits)
+    offsets, traces = link.eye_traces(response, bits, instant)
+    return offsets * link.BIT_TIME * 1e12, traces, opening
+
+
+def group_delay_curves(networks):
+    """{name: (frequency in GHz, group delay in ps)} over the group delay band."""
+    curves = {}
+    for name, network in networks.items():
+        link.check_forward(network)
+        f, delay = link.group_delay_band(network, *link.GROUP_DELAY_BAND)
+        curves[name] = (f / 1e9, delay * 1e12)
+    return curves
 
 
 # ------------------------------------------------------------------------------
@@ -291,6 +308,42 @@ def plot_compression(sweeps, path, title, run_text=""):
     _save(plt, figure, path, run_text)
 
 
+def plot_eye(eyes, path, title, run_text=""):
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE_IN, dpi=DPI)
+    colours = {"linear": "tab:blue", "tran record": "tab:red"}
+    for index, (name, (time_ps, traces, opening)) in enumerate(eyes.items()):
+        colour = colours.get(name, f"C{index}")
+        axis.plot(time_ps, traces.T, color=colour, linewidth=0.5, alpha=0.25)
+        axis.plot([], [], color=colour, label=f"{name}, opening {opening:.3f}")
+    axis.axvline(0.0, color="k", linewidth=0.8, linestyle=":")
+    for level in (0.0, 1.0):
+        axis.axhline(level, color="k", linewidth=0.5, linestyle="--")
+    half = link.BIT_TIME * 1e12
+    axis.set_xlim(-half, half)
+    axis.set_xlabel("Time from the sampling instant (ps)")
+    axis.set_ylabel("Level over the mean step")
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper right", fontsize=7)
+    _save(plt, figure, path, run_text)
+
+
+def plot_group_delay(curves, path, title, run_text=""):
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE_IN, dpi=DPI)
+    for index, (name, (frequency_ghz, delay_ps)) in enumerate(curves.items()):
+        label = f"{name}, {np.ptp(delay_ps):.2f} ps"
+        axis.plot(frequency_ghz, delay_ps, color=_colour(name, index), linewidth=0.9, label=label)
+    axis.set_xlim(link.GROUP_DELAY_BAND[0] / 1e9, link.GROUP_DELAY_BAND[1] / 1e9)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Group delay of S21 (ps)")
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="best", fontsize=7)
+    _save(plt, figure, path, run_text)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -325,6 +378,26 @@ def _compression(arguments):
     sweeps = {"transistors": compression_sweep(powers),
               "model": compression_sweep(read_model_sweep(arguments.model))}
     plot_compression(sweeps, arguments.output, arguments.title, arguments.run)
+
+
+def _eye(arguments):
+    network = read_network(arguments.file)
+    link.check_grid(network, *link.EYE_BAND, "the eye")
+    link.check_forward(network)
+    eyes = {"linear": eye_curves(*link.linear_response(network))}
+    if arguments.record:
+        if arguments.start is None or arguments.stop is None:
+            raise FigureError("a record needs --start and --stop")
+        response, bits = link.read_record(arguments.record, arguments.start, arguments.stop)
+        eyes["tran record"] = eye_curves(response, bits)
+    elif arguments.start is not None or arguments.stop is not None:
+        raise FigureError("--start and --stop need a record")
+    plot_eye(eyes, arguments.output, arguments.title, arguments.run)
+
+
+def _group_delay(arguments):
+    curves = group_delay_curves(read_networks(labelled_paths(arguments.files)))
+    plot_group_delay(curves, arguments.output, arguments.title, arguments.run)
 
 
 def main(argv=None):
@@ -371,6 +444,19 @@ def main(argv=None):
     sub.add_argument("--settle", type=float, default=0.0, help="time left out of each level in s")
     sub.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     sub.add_argument("--rl", type=float, default=50.0, help="load resistance in ohm")
+    sub.add_argument("--output", required=True, help="PNG file to write")
+
+    sub = command("eye", _eye, "Eye of the 32 Gb/s PRBS7 response of one .s2p file, with "
+                  "the eye of a tran record drawn over it.", "Fretap eye, 32 Gb/s PRBS7")
+    sub.add_argument("file", help="Touchstone .s2p file")
+    sub.add_argument("output", help="PNG file to write")
+    sub.add_argument("--record", help="wrdata file of a PRBS7 tran run, output vector first")
+    sub.add_argument("--start", type=float, help="start of the record's window in s")
+    sub.add_argument("--stop", type=float, help="stop of the record's window in s")
+
+    sub = command("group-delay", _group_delay, "Group delay of S21 from 1 to 16 GHz of several "
+                  ".s2p files.", "Fretap group delay")
+    sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its .s2p file")
     sub.add_argument("--output", required=True, help="PNG file to write")
 
     arguments = parser.parse_args(argv)

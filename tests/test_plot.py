@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fretap import compression, plot
+from fretap import compression, link, plot
 from fretap.figures import FigureError
 from fretap.sparam import read_network
 
@@ -208,3 +208,81 @@ def test_networks_read_by_name_keep_their_order():
         [f"ff_hot={CASES / 'pad.s2p'}", f"tt={CASES / 'plot_gain.s2p'}"]))
     assert list(networks) == ["ff_hot", "tt"]
     assert networks["tt"].s[0, 1, 0] == read_network(str(CASES / "plot_gain.s2p")).s[0, 1, 0]
+
+
+# ------------------------------------------------------------------------------
+# Eye and group delay
+# ------------------------------------------------------------------------------
+def source_record(path, periods):
+    """wrdata file of the ideal PRBS7 source itself, from its PWL breakpoints."""
+    points = np.array(link.pwl_points(link.prbs7()))
+    period = 127 * link.BIT_TIME
+    time = np.concatenate([points[1:, 0] + period * k for k in range(periods)])
+    value = np.tile(points[1:, 1], periods)
+    np.savetxt(path, np.column_stack((np.concatenate(([0.0], time)),
+                                      np.concatenate(([points[0, 1]], value)))))
+
+
+def test_eye_curves_of_the_ideal_source(tmp_path):
+    path = tmp_path / "source.txt"
+    source_record(path, 3)
+    response, bits = link.read_record(str(path), 0.5e-9, 0.5e-9 + 2 * 127 * link.BIT_TIME)
+    time_ps, traces, opening = plot.eye_curves(response, bits)
+    assert opening == pytest.approx(1.0)
+    assert time_ps[0] == pytest.approx(-31.25) and time_ps[-1] == pytest.approx(31.25)
+    assert traces.shape == (254, time_ps.size)
+    centre = traces[:, time_ps.size // 2]
+    assert centre == pytest.approx(np.tile(link.prbs7(), 2))
+
+
+def test_eye_plot_with_and_without_a_record(tmp_path):
+    record = tmp_path / "source.txt"
+    source_record(record, 3)
+    output = tmp_path / "eye.png"
+    s2p = str(CASES / "link_lowpass.s2p")
+    assert plot.run("test", plot.main, ["eye", s2p, str(output), "--run", "test case"]) == 0
+    written_png(output)
+    output.unlink()
+    assert plot.run("test", plot.main, ["eye", s2p, str(output), "--record", str(record),
+                                        "--start", "0", "--stop", "8e-9"]) == 0
+    written_png(output)
+
+
+@pytest.mark.parametrize("case, options", [
+    ("link_swapped.s2p", []),
+    ("link_narrow.s2p", []),
+    ("link_lowpass.s2p", ["--record", "RECORD"]),
+    ("link_lowpass.s2p", ["--start", "0", "--stop", "8e-9"]),
+    ("link_lowpass.s2p", ["--record", "RECORD", "--start", "0", "--stop", "3e-9"]),
+    ("link_lowpass.s2p", ["--record", "none.txt", "--start", "0", "--stop", "8e-9"]),
+])
+def test_bad_eye_inputs_fail(tmp_path, case, options):
+    record = tmp_path / "source.txt"
+    source_record(record, 3)
+    options = [str(record) if option == "RECORD" else option for option in options]
+    output = tmp_path / "eye.png"
+    assert plot.run("test", plot.main, ["eye", str(CASES / case), str(output), *options]) == 1
+    assert not output.exists()
+
+
+def test_group_delay_curves_and_plot(tmp_path):
+    networks = plot.read_networks({"tt": CASES / "link_lowpass.s2p", "ss_hot": CASES / "link_flat.s2p"})
+    curves = plot.group_delay_curves(networks)
+    frequency, delay = curves["tt"]
+    assert frequency[0] == pytest.approx(1) and frequency[-1] == pytest.approx(16)
+    expected = 1e12 / (2 * math.pi * 7e9) / (1 + (frequency / 7) ** 2)
+    assert delay == pytest.approx(expected, abs=0.01)
+    assert curves["ss_hot"][1] == pytest.approx(50, abs=0.01)
+
+    output = tmp_path / "group_delay.png"
+    files = [f"tt={CASES / 'link_lowpass.s2p'}", f"ss_hot={CASES / 'link_flat.s2p'}"]
+    assert plot.run("test", plot.main, ["group-delay", *files, "--output", str(output)]) == 0
+    written_png(output)
+
+
+@pytest.mark.parametrize("case", ["link_swapped.s2p", "link_coarse.s2p", "link_garbled.s2p"])
+def test_bad_group_delay_inputs_fail(tmp_path, case):
+    output = tmp_path / "group_delay.png"
+    files = [f"tt={CASES / 'link_lowpass.s2p'}", f"ss_hot={CASES / case}"]
+    assert plot.run("test", plot.main, ["group-delay", *files, "--output", str(output)]) == 1
+    assert not output.exists()
