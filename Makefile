@@ -130,6 +130,11 @@ plots: venv layout
 	    --model $(RUN)/model/tt/model_compression.csv $(STEP_WINDOW) \
 	    --output doc/compression.png --title "Fretap compression at 8 GHz, tt, extracted core and model" \
 	    --run "$(RUN_NAME)"
+	$(PLOT) eye $(RUN)/sparam/tt/fretap.s2p doc/eye_tt.png \
+	    --title "Fretap 32 Gb/s PRBS7 eye from S21, extracted core, tt" --run "$(RUN_NAME)"
+	$(PLOT) group-delay $(foreach corner,$(CORNERS),$(corner)=$(RUN)/sparam/$(corner)/fretap.s2p) \
+	    --output doc/group_delay.png --title "Fretap group delay at five corners, extracted core" \
+	    --run "$(RUN_NAME)"
 	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
 
 characteristics: venv
