@@ -206,9 +206,9 @@ def eye_32g(network):
 
     The figure is the largest opening over the instants, so a channel delay
     of any number of bits is found. Because it is taken over the mean level
-    step, neither the gain nor AC coupling changes it. A flat channel reads
-    0.93 rather than 1, because the cut at 40 GHz rings, and a closed eye
-    reads 0 or less.
+    step, neither the gain nor AC coupling changes it. A closed eye reads 0
+    or less. The cut at the top of the data rings, so a channel flat up to
+    40 GHz and cut there reads 0.93, where one flat up to 500 GHz reads 1.
     """
     check_grid(network, *EYE_BAND, "the eye")
     check_forward(network)

@@ -157,6 +157,19 @@ def test_flat_channel_reads_the_cut_ideal_eye():
     assert link.eye_32g(read_network(str(CASES / "link_flat.s2p"))) == pytest.approx(ideal, abs=0.003)
 
 
+# Data up to 500 GHz, near the grid's Nyquist frequency, so that nothing rings
+WIDE = np.linspace(0.1e9, 500e9, 2500)
+
+
+def test_flat_channel_over_a_wide_band_reads_near_one():
+    eye = link.eye_32g(channel(4 * np.exp(-2j * math.pi * WIDE * 50e-12), WIDE))
+    assert eye == pytest.approx(1.0, abs=0.01)
+
+
+def test_lowpass_over_a_wide_band_reads_the_exact_rc_eye(rc_exact):
+    assert link.eye_32g(channel(lowpass(WIDE), WIDE)) == pytest.approx(rc_exact, rel=0.03)
+
+
 def test_flat_channel_group_delay():
     network = read_network(str(CASES / "link_flat.s2p"))
     assert link.group_delay_ps(network) < 0.01
