@@ -15,7 +15,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl
 
-.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split clean
+.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye clean
 
 all: netlist venv layout
 
@@ -171,6 +171,26 @@ crossings: netlist venv layout
 	done
 	$(VENV)/bin/python -m fretap.crossings $(CROSSINGS:%=build/crossings/%/spec/values.csv) \
 	    --config runs/crossings.toml $(CROSSING_BENCHES:%=--bench %) --output runs/crossings.md
+
+# ------------------------------------------------------------------------------
+# PRBS7 transient at tt beside the linear eye, outside CI
+# ------------------------------------------------------------------------------
+# -20 dBm into 50 ohm is +-22.4 mV at the load, +-44.7 mV open circuit
+EYE_SOURCE := --name vbits --nodes src 0 --low=-44.7e-3 --high=44.7e-3 --start=3.95e-6
+
+eye: netlist venv layout
+	@mkdir -p build/eye
+	$(VENV)/bin/python -m fretap.link pwl build/eye/prbs7.inc $(EYE_SOURCE)
+	signoff sim runs/eye.toml sparam eye --corner tt --samples 0 --out build/eye/run \
+	    | tee build/eye/sim.txt; status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
+	{ echo "# Fretap eye at tt"; echo; \
+	  echo "This page is written by \`make eye\` from runs/eye.toml, which runs the sparam bench and"; \
+	  echo "benches/eye.sp at tt on the extracted core with the schematic coils and terminations."; \
+	  echo "The eye bench drives a 32 Gb/s PRBS7 stream (seed 0x7F, 12 ps edges, -20 dBm into 50 ohm)"; \
+	  echo "from 3.95 us after power-up, and reads the eye over the last four pattern periods of the"; \
+	  echo "transient. The sparam bench reads the same eye from S21. The lines below are the command's"; \
+	  echo "own summary, as printed."; echo; echo '```'; \
+	  grep -E '^(sparam|eye|row) ' build/eye/sim.txt; echo '```'; } > runs/eye_tt.md
 
 # ------------------------------------------------------------------------------
 # Gain spread over PVT, one model group at a time, outside CI

@@ -7,6 +7,13 @@ import sys
 
 import pya
 
+
+# klayout -r exits 0 on sys.exit with a message, so the message goes to
+# stderr and the code is given as a number
+def fail(message):
+    print(f"contacts.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
 CONT           = (6, 0)
 TOPMETAL2      = (134, 0)
 TOPMETAL2_TEXT = (134, 25)
@@ -15,9 +22,9 @@ STRAP_PORTS    = ("vdd", "vss")
 
 for name in ("gds", "out"):
     if name not in globals():
-        sys.exit(f"contacts.py: -rd {name}=... is required")
+        fail(f"-rd {name}=... is required")
 if not os.path.isfile(gds):
-    sys.exit(f"contacts.py: {gds}: no such file")
+    fail(f"{gds}: no such file")
 
 layout = pya.Layout()
 layout.read(gds)
@@ -28,7 +35,7 @@ dbu = layout.dbu
 def layer(pair):
     index = layout.find_layer(*pair)
     if index is None:
-        sys.exit(f"contacts.py: {gds}: no layer {pair[0]}/{pair[1]}")
+        fail(f"{gds}: no layer {pair[0]}/{pair[1]}")
     return index
 
 
@@ -62,11 +69,11 @@ for cell in layout.each_cell():
         centres.append((box.center().x * dbu, box.center().y * dbu))
     ends = split_ends(centres)
     if ends is None or min(ends) == 0:
-        sys.exit(f"contacts.py: {cell.name}: cuts at only one end ({len(centres)} in all)")
+        fail(f"{cell.name}: cuts at only one end ({len(centres)} in all)")
     rows.append((cell.name, *ends))
 
 if not rows:
-    sys.exit(f"contacts.py: {gds}: no cell named {RESISTOR_PREFIX}*")
+    fail(f"{gds}: no cell named {RESISTOR_PREFIX}*")
 
 # ------------------------------------------------------------------------------
 # Strap width under each supply port label
@@ -80,12 +87,12 @@ for shape in top.shapes(layer(TOPMETAL2_TEXT)).each():
     line = pya.Region(pya.Box(metal.bbox().left, y - 1, metal.bbox().right, y + 1))
     pieces = [piece for piece in (metal & line).each() if piece.bbox().contains(pya.Point(x, y))]
     if len(pieces) != 1:
-        sys.exit(f"contacts.py: port {shape.text.string} is not on one TopMetal2 strap")
+        fail(f"port {shape.text.string} is not on one TopMetal2 strap")
     straps.append((shape.text.string, pieces[0].bbox().width() * dbu))
 
 missing = sorted(set(STRAP_PORTS) - {port for port, _ in straps})
 if missing:
-    sys.exit(f"contacts.py: no TopMetal2 label for {', '.join(missing)}")
+    fail(f"no TopMetal2 label for {', '.join(missing)}")
 
 # ------------------------------------------------------------------------------
 # Tables

@@ -7,14 +7,21 @@ import sys
 
 import pya
 
+
+# klayout -r exits 0 on sys.exit with a message, so the message goes to
+# stderr and the code is given as a number
+def fail(message):
+    print(f"render.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH_PX = 1600
 
 for name in ("gds", "png"):
     if name not in globals():
-        sys.exit(f"render.py: -rd {name}=... is required")
+        fail(f"-rd {name}=... is required")
 if not os.path.isfile(gds):
-    sys.exit(f"render.py: {gds}: no such file")
+    fail(f"{gds}: no such file")
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
