@@ -198,17 +198,38 @@ proc bias_gate_x {island gate} {
 # ------------------------------------------------------------------------------
 # Resistor strips
 # ------------------------------------------------------------------------------
+# Each resistor cell is made once and renamed, so that it can be found in the
+# GDS by name. Where another block has already generated the same cell, a flat
+# copy is taken instead, because a rename would carry that block's instances.
+proc bias_resistor {name device w l} {
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        return $name
+    }
+    set parameters [list w $w l $l bar 0 guard 0]
+    set defaults [magic::gencell_defaults $device sg13g2 [dict create {*}$parameters]]
+    set generated ${device}_[magic::get_gencell_hash $defaults]
+    if {[lsearch [cellname list allcells] $generated] >= 0} {
+        pushstack $generated
+        flatten $name
+        popstack
+    } else {
+        cellname rename [magic::gencell_makecell sg13g2::$device {*}$parameters] $name
+    }
+    return $name
+}
+
 # Distance between the head contacts of a strip of length l, as the kit
 # generator draws them
 proc bias_span {device l} {
     return [expr {round($l * 100.0) / 100.0 + ($device eq "rsil" ? 0.4 : 0.56)}]
 }
 
-# Vertical strip with its lower head contact centred at x y, returning the y of
-# both heads
-proc bias_strip {device w l x y} {
+# Vertical strip of cell name with its lower head contact centred at x y,
+# returning the y of both heads
+proc bias_strip {name device w l x y} {
     set span [bias_span $device $l]
-    bias_place $device [list w $w l $l bar 0 guard 0] $x [expr {$y + $span / 2.0}]
+    set cell [bias_resistor $name $device $w $l]
+    getcell $cell child 0 0 parent [bias_um $x] [bias_um [expr {$y + $span / 2.0}]]
     return [list $y [expr {$y + $span}]]
 }
 
@@ -219,9 +240,9 @@ proc bias_head {x w y} {
 
 # Series chain of n strips, the first at x and the others step apart, with the
 # upper heads of both end strips free
-proc bias_chain {device w l n x step y} {
+proc bias_chain {name device w l n x step y} {
     for {set k 0} {$k < $n} {incr k} {
-        set heads [bias_strip $device $w $l [expr {$x + $k * $step}] $y]
+        set heads [bias_strip $name $device $w $l [expr {$x + $k * $step}] $y]
     }
     for {set k 0} {$k < $n - 1} {incr k} {
         set head [lindex $heads [expr {($n - $k) % 2 ? 1 : 0}]]
@@ -458,7 +479,7 @@ proc bias_draw {name {npn_gds ""}} {
     set rs_x [expr {$rs_dummy_left + $rs_pitch}]
     set rs_dummy_right [expr {$rs_x + $rs_pitch}]
     foreach x [list $rs_dummy_left $rs_x $rs_dummy_right] {
-        lassign [bias_strip rppd $bias_size(rs_w) $bias_size(rs_l) $x [expr {([lindex $rs_y 0] + [lindex $rs_y 1]) / 2.0}]] \
+        lassign [bias_strip res_rs rppd $bias_size(rs_w) $bias_size(rs_l) $x [expr {([lindex $rs_y 0] + [lindex $rs_y 1]) / 2.0}]] \
             rs_bottom rs_top
     }
 
@@ -573,7 +594,7 @@ proc bias_draw {name {npn_gds ""}} {
 
     # emitter strips between the replicas, lower heads on the rail
     foreach q_x [list $q1_x $q2_x] x [list [expr {$q1_x + 5.0}] [expr {$q2_x - 5.0}]] device {re1 re2} {
-        lassign [bias_strip rsil $bias_size(${device}_w) $bias_size(${device}_l) $x [expr {$rail_y + 2.5}]] bottom top
+        lassign [bias_strip res_${device}r rsil $bias_size(${device}_w) $bias_size(${device}_l) $x [expr {$rail_y + 2.5}]] bottom top
         bias_head $x $bias_size(${device}_w) $bottom
         bias_paint metal1 [expr {$x - 0.48}] [expr {$rail_y + 1.0}] [expr {$x + 0.48}] $bottom
         bias_paint metal2 [expr {$x - 0.43}] [expr {$rail_y + 1.0}] [expr {$x + 0.43}] $bottom
@@ -586,10 +607,10 @@ proc bias_draw {name {npn_gds ""}} {
     set rb1_x [expr {$q1_x - 4.85 - $bias_size(rb1_w) / 2.0}]
     set rb1_step [expr {-($bias_size(rb1_w) + 1.0)}]
     set rb1_low [expr {$base_y - [bias_span rppd $bias_size(rb1_l)]}]
-    bias_chain rppd $bias_size(rb1_w) $bias_size(rb1_l) $bias_size(rb1_n) $rb1_x $rb1_step $rb1_low
+    bias_chain res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $bias_size(rb1_n) $rb1_x $rb1_step $rb1_low
     set rb1_first [expr {$rb1_x + ($bias_size(rb1_n) - 1) * $rb1_step}]
     set line_x [expr {$rb1_first + $rb1_step}]
-    bias_strip rppd $bias_size(rb1_w) $bias_size(rb1_l) $line_x $rb1_low
+    bias_strip res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $line_x $rb1_low
     bias_paint metal1 $line_x [expr {$base_y - 0.105}] $rb1_first [expr {$base_y + 0.105}]
     bias_paint metal1 [expr {$q1_x - 0.975}] [expr {$q_y - 1.26}] $rb1_x [expr {$q_y - 1.02}]
     bias_head $rb1_x $bias_size(rb1_w) $base_y
@@ -598,7 +619,7 @@ proc bias_draw {name {npn_gds ""}} {
     set rb2_x [expr {$q2_x + 4.85 + $bias_size(rb2_w) / 2.0}]
     set rb2_step [expr {$bias_size(rb2_w) + 1.0}]
     set rb2_low [expr {$base_y - [bias_span rppd $bias_size(rb2_l)]}]
-    bias_chain rppd $bias_size(rb2_w) $bias_size(rb2_l) $bias_size(rb2_n) $rb2_x $rb2_step $rb2_low
+    bias_chain res_rb2r rppd $bias_size(rb2_w) $bias_size(rb2_l) $bias_size(rb2_n) $rb2_x $rb2_step $rb2_low
     set rb2_first [expr {$rb2_x + ($bias_size(rb2_n) - 1) * $rb2_step}]
     bias_paint metal1 $rb2_x [expr {$q_y - 1.26}] [expr {$q2_x + 0.975}] [expr {$q_y - 1.02}]
     bias_head $rb2_x $bias_size(rb2_w) $base_y
