@@ -6,8 +6,8 @@
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 # mirror sizes the fingers of M1, M2, M8 and M9, reference those of M3 and M4,
-# and startup M6 and M7. There are cap_n MIMs on each of vb1 and vb2. Finger and
-# strip counts must be even.
+# and startup M6 and M7. There are cap_n MIMs on each of vb1 and vb2. Finger
+# counts must be even.
 array set bias_size {
     mirror_w        8.0
     mirror_l        1.0
@@ -238,8 +238,9 @@ proc bias_head {x w y} {
     bias_paint metal1 [expr {$x - $half}] [expr {$y - 0.105}] [expr {$x + $half}] [expr {$y + 0.105}]
 }
 
-# Series chain of n strips, the first at x and the others step apart, with the
-# upper heads of both end strips free
+# Series chain of n strips, the first at x and the others step apart. The last
+# strip's upper head is free, and so is the first strip's upper head for an even
+# n or its lower head for an odd n.
 proc bias_chain {name device w l n x step y} {
     for {set k 0} {$k < $n} {incr k} {
         set heads [bias_strip $name $device $w $l [expr {$x + $k * $step}] $y]
@@ -261,7 +262,7 @@ proc bias_chain {name device w l n x step y} {
 # that cell loaded.
 proc bias_draw {name {npn_gds ""}} {
     global bias_size bias_npn_gds bias_island
-    foreach key {m1_nf m2_nf m8_nf m9_nf m3_nf m4_nf rb1_n rb2_n} {
+    foreach key {m1_nf m2_nf m8_nf m9_nf m3_nf m4_nf} {
         if {$bias_size($key) % 2} {
             error "bias_draw: $key must be even"
         }
@@ -602,36 +603,42 @@ proc bias_draw {name {npn_gds ""}} {
         bias_paint metal2 [expr {$x - 0.43}] [expr {min($top, $q_y) - 0.145}] [expr {$x + 0.43}] [expr {max($top, $q_y) + 0.145}]
     }
 
-    # Rb1r to the left, with Rline beyond its first strip
+    # Base chains hang from the base row, or stand on it when their count is
+    # odd, so that the free head of the first strip meets the base
     set base_y [expr {$q_y - 1.14}]
+    foreach chain {rb1 rb2} {
+        set chain_span [bias_span rppd $bias_size(${chain}_l)]
+        set low($chain) [expr {$base_y - ($bias_size(${chain}_n) % 2 ? 0.0 : $chain_span)}]
+        set high($chain) [expr {$low($chain) + $chain_span}]
+    }
+
+    # Rb1r to the left, with Rline beyond its far strip
     set rb1_x [expr {$q1_x - 4.85 - $bias_size(rb1_w) / 2.0}]
     set rb1_step [expr {-($bias_size(rb1_w) + 1.0)}]
-    set rb1_low [expr {$base_y - [bias_span rppd $bias_size(rb1_l)]}]
-    bias_chain res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $bias_size(rb1_n) $rb1_x $rb1_step $rb1_low
+    bias_chain res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $bias_size(rb1_n) $rb1_x $rb1_step $low(rb1)
     set rb1_first [expr {$rb1_x + ($bias_size(rb1_n) - 1) * $rb1_step}]
     set line_x [expr {$rb1_first + $rb1_step}]
-    bias_strip res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $line_x $rb1_low
-    bias_paint metal1 $line_x [expr {$base_y - 0.105}] $rb1_first [expr {$base_y + 0.105}]
+    bias_strip res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $line_x $low(rb1)
+    bias_paint metal1 $line_x [expr {$high(rb1) - 0.105}] $rb1_first [expr {$high(rb1) + 0.105}]
     bias_paint metal1 [expr {$q1_x - 0.975}] [expr {$q_y - 1.26}] $rb1_x [expr {$q_y - 1.02}]
     bias_head $rb1_x $bias_size(rb1_w) $base_y
 
     # Rb2r to the right
     set rb2_x [expr {$q2_x + 4.85 + $bias_size(rb2_w) / 2.0}]
     set rb2_step [expr {$bias_size(rb2_w) + 1.0}]
-    set rb2_low [expr {$base_y - [bias_span rppd $bias_size(rb2_l)]}]
-    bias_chain res_rb2r rppd $bias_size(rb2_w) $bias_size(rb2_l) $bias_size(rb2_n) $rb2_x $rb2_step $rb2_low
+    bias_chain res_rb2r rppd $bias_size(rb2_w) $bias_size(rb2_l) $bias_size(rb2_n) $rb2_x $rb2_step $low(rb2)
     set rb2_first [expr {$rb2_x + ($bias_size(rb2_n) - 1) * $rb2_step}]
     bias_paint metal1 $rb2_x [expr {$q_y - 1.26}] [expr {$q2_x + 0.975}] [expr {$q_y - 1.02}]
     bias_head $rb2_x $bias_size(rb2_w) $base_y
 
-    # chain starts up to vb1 and vb2
-    foreach x [list [expr {($line_x + $rb1_first) / 2.0}] $rb2_first] {
-        bias_paint metal1 [expr {$x - 0.3}] $base_y [expr {$x + 0.3}] [expr {$route_y + 1.0}]
+    # chain ends up to vb1 and vb2
+    foreach x [list [expr {($line_x + $rb1_first) / 2.0}] $rb2_first] y [list $high(rb1) $high(rb2)] {
+        bias_paint metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$route_y + 1.0}]
         bias_stack [expr {$x - 0.2}] [expr {$route_y + 0.1}] [expr {$x + 0.2}] [expr {$route_y + 0.9}] 1 3
     }
 
     # Rline's far end out to the left edge
-    bias_paint metal2 0 [expr {$rb1_low - 0.3}] [expr {$line_x + 0.43}] [expr {$rb1_low + 0.3}]
+    bias_paint metal2 0 [expr {$low(rb1) - 0.3}] [expr {$line_x + 0.43}] [expr {$low(rb1) + 0.3}]
 
     # --------------------------------------------------------------------------
     # MIM capacitors over the mirror
@@ -673,7 +680,7 @@ proc bias_draw {name {npn_gds ""}} {
     # --------------------------------------------------------------------------
     bias_port vb1 metal3 $vb1_x [expr {$route_y - 4.0}] [expr {$vb1_x + 3.0}] [expr {$route_y - 2.0}]
     bias_port vb2 metal2 [expr {$q2_x - 1.5}] $pad_y [expr {$q2_x + 1.5}] $height
-    bias_port vline metal2 0 [expr {$rb1_low - 0.3}] 1.0 [expr {$rb1_low + 0.3}]
+    bias_port vline metal2 0 [expr {$low(rb1) - 0.3}] 1.0 [expr {$low(rb1) + 0.3}]
     bias_port vdd metal2 $vdd_left $pad_y [expr {$vdd_left + 4.0}] $height
     bias_port vdd metal2 $vdd_right $pad_y [expr {$vdd_right + 4.0}] $height
     bias_port vss metal2 [expr {$centre - 2.0}] $pad_y [expr {$centre + 2.0}] $height
