@@ -14,7 +14,7 @@ array set bias_size {
     mirror_dummy    2
     m1_nf           8
     m2_nf           8
-    m8_nf           236
+    m8_nf           190
     m9_nf           194
     reference_w     4.0
     reference_l     2.0
@@ -26,13 +26,13 @@ array set bias_size {
     startup_l       1.0
     rs_w            1.0
     rs_l            10.0
-    re1_w           1.0
-    re1_l           3.97
-    re2_w           1.0
-    re2_l           5.94
+    re1_w           3.0
+    re1_l           18.25
+    re2_w           3.0
+    re2_l           20.18
     rb1_w           1.0
     rb1_l           1.46
-    rb1_n           12
+    rb1_n           15
     rb2_w           4.0
     rb2_l           0.66
     rb2_n           20
@@ -295,7 +295,11 @@ proc bias_draw {name {npn_gds ""}} {
     set row_b_top   [expr {$row_b + $w}]
     set rail_y      [expr {$row_b_top + 2.4}]
     set span        [expr {max([bias_span rppd $bias_size(rb1_l)], [bias_span rppd $bias_size(rb2_l)])}]
-    set q_y         [expr {$rail_y + max(5.8, $span + 3.4)}]
+    set re_span     [expr {max([bias_span rsil $bias_size(re1_l)], [bias_span rsil $bias_size(re2_l)])}]
+    set re_y        [expr {$rail_y + 2.5}]
+
+    # the emitter strips stand on the rail and end 0.8 um under the top edge
+    set q_y         [expr {$rail_y + max(5.8, $span + 3.4, 2.5 + $re_span + 0.8 - 6.8)}]
     set height      [expr {$q_y + 6.8}]
     set route_y     [expr {$height - 3.2}]
     set pad_y       [expr {$height - 1.5}]
@@ -577,14 +581,16 @@ proc bias_draw {name {npn_gds ""}} {
     # --------------------------------------------------------------------------
     # Replicas and their resistors
     # --------------------------------------------------------------------------
-    set q1_x [expr {$centre - 8.5}]
-    set q2_x [expr {$centre + 8.5}]
+    set q1_x [expr {$centre - 12.0}]
+    set q2_x [expr {$centre + 12.0}]
     getcell npn13G2_nx1 child 0 0 parent [bias_um $q1_x] [bias_um $q_y]
     getcell npn13G2_nx1 child 0 0 parent [bias_um $q2_x] [bias_um $q_y]
 
-    # collectors on Metal1 and Metal2 up to the vb1 and vb2 routes
+    # collectors on Metal1 and Metal2 up to the vb1 and vb2 routes. Metal1 is
+    # drawn wider than the collector bar, so that the replica current stays
+    # under 1 mA/um where Metal1 alone carries it.
     foreach x [list $q1_x $q2_x] {
-        bias_paint metal1 [expr {$x - 0.925}] [expr {$q_y + 1.01}] [expr {$x + 0.925}] [expr {$route_y + 2.0}]
+        bias_paint metal1 [expr {$x - 1.2}] [expr {$q_y + 1.01}] [expr {$x + 1.2}] [expr {$route_y + 2.0}]
         bias_paint metal2 [expr {$x - 0.925}] [expr {$q_y + 1.3}] [expr {$x + 0.925}] [expr {$route_y + 2.0}]
         bias_paint via1 [expr {$x - 0.8}] [expr {$q_y + 1.4}] [expr {$x + 0.8}] [expr {$route_y + 1.4}]
         bias_paint via2 [expr {$x - 0.8}] [expr {$route_y + 0.1}] [expr {$x + 0.8}] [expr {$route_y + 1.4}]
@@ -593,14 +599,16 @@ proc bias_draw {name {npn_gds ""}} {
     bias_paint metal3 [expr {$q2_x - 0.925}] $route_y $vb2_end [expr {$route_y + 2.0}]
     bias_paint metal2 [expr {$q2_x - 1.5}] [expr {$route_y + 0.5}] [expr {$q2_x + 1.5}] $height
 
-    # emitter strips between the replicas, lower heads on the rail
-    foreach q_x [list $q1_x $q2_x] x [list [expr {$q1_x + 5.0}] [expr {$q2_x - 5.0}]] device {re1 re2} {
-        lassign [bias_strip res_${device}r rsil $bias_size(${device}_w) $bias_size(${device}_l) $x [expr {$rail_y + 2.5}]] bottom top
-        bias_head $x $bias_size(${device}_w) $bottom
-        bias_paint metal1 [expr {$x - 0.48}] [expr {$rail_y + 1.0}] [expr {$x + 0.48}] $bottom
-        bias_paint metal2 [expr {$x - 0.43}] [expr {$rail_y + 1.0}] [expr {$x + 0.43}] $bottom
+    # emitter strips either side of the vss column, lower heads on the rail.
+    # Metal1 and Metal2 keep the strip's width from head to rail and emitter.
+    foreach q_x [list $q1_x $q2_x] x [list [expr {$centre - 5.0}] [expr {$centre + 5.0}]] device {re1 re2} {
+        set strip_w $bias_size(${device}_w)
+        set edge [expr {$strip_w / 2.0 - 0.07}]
+        lassign [bias_strip res_${device}r rsil $strip_w $bias_size(${device}_l) $x $re_y] bottom top
+        bias_paint metal1 [expr {$x - $edge}] [expr {$rail_y + 1.0}] [expr {$x + $edge}] $bottom
+        bias_paint metal2 [expr {min($x, $centre) - $edge}] $rail_y [expr {max($x, $centre) + $edge}] $bottom
         bias_paint metal2 [expr {min($x, $q_x) - 0.43}] [expr {$q_y - 0.785}] [expr {max($x, $q_x) + 0.43}] [expr {$q_y + 0.77}]
-        bias_paint metal2 [expr {$x - 0.43}] [expr {min($top, $q_y) - 0.145}] [expr {$x + 0.43}] [expr {max($top, $q_y) + 0.145}]
+        bias_paint metal2 [expr {$x - $edge}] [expr {min($top, $q_y) - 0.145}] [expr {$x + $edge}] [expr {max($top, $q_y) + 0.145}]
     }
 
     # Base chains hang from the base row, or stand on it when their count is
@@ -636,6 +644,10 @@ proc bias_draw {name {npn_gds ""}} {
         bias_paint metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$route_y + 1.0}]
         bias_stack [expr {$x - 0.2}] [expr {$route_y + 0.1}] [expr {$x + 0.2}] [expr {$route_y + 0.9}] 1 3
     }
+
+    # The vb2 route stops short of the vdd feed's Metal3, so Rb2r's far end is
+    # brought back to Q2r's collector on Metal2
+    bias_paint metal2 $q2_x [expr {$route_y + 0.1}] [expr {$rb2_first + 0.2}] [expr {$route_y + 0.9}]
 
     # Rline's far end out to the left edge
     bias_paint metal2 0 [expr {$low(rb1) - 0.3}] [expr {$line_x + 0.43}] [expr {$low(rb1) + 0.3}]

@@ -18,12 +18,12 @@ bias_draw bias
 # Bias pads and replicas in the block's own frame, from bias.tcl
 array set bias_pad {
     vdd     {1 5}
-    vss     {200 204}
-    vb2     {209 212}
+    vss     {183.5 187.5}
+    vb2     {196 199}
 }
-set bias_centre 202
-set bias_height 36.5
-set bias_vline  {26.24 26.84}
+set bias_centre 185.5
+set bias_height 47.78
+set bias_vline  {39.54 40.14}
 
 load fretap_core
 set pitch  $gain_cell_pitch
