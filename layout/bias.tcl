@@ -6,15 +6,15 @@
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 # mirror sizes the fingers of M1, M2, M8 and M9, reference those of M3 and M4,
-# and startup M6 and M7. There are cap_n MIMs on each of vb1 and vb2. Finger and
-# strip counts must be even.
+# and startup M6 and M7. There are cap_n MIMs on each of vb1 and vb2. Finger
+# counts must be even.
 array set bias_size {
     mirror_w        8.0
     mirror_l        1.0
     mirror_dummy    2
     m1_nf           8
     m2_nf           8
-    m8_nf           236
+    m8_nf           190
     m9_nf           194
     reference_w     4.0
     reference_l     2.0
@@ -26,13 +26,13 @@ array set bias_size {
     startup_l       1.0
     rs_w            1.0
     rs_l            10.0
-    re1_w           1.0
-    re1_l           3.97
-    re2_w           1.0
-    re2_l           5.94
+    re1_w           3.0
+    re1_l           18.25
+    re2_w           3.0
+    re2_l           20.18
     rb1_w           1.0
     rb1_l           1.46
-    rb1_n           12
+    rb1_n           15
     rb2_w           4.0
     rb2_l           0.66
     rb2_n           20
@@ -198,17 +198,38 @@ proc bias_gate_x {island gate} {
 # ------------------------------------------------------------------------------
 # Resistor strips
 # ------------------------------------------------------------------------------
+# Each resistor cell is made once and renamed, so that it can be found in the
+# GDS by name. Where another block has already generated the same cell, a flat
+# copy is taken instead, because a rename would carry that block's instances.
+proc bias_resistor {name device w l} {
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        return $name
+    }
+    set parameters [list w $w l $l bar 0 guard 0]
+    set defaults [magic::gencell_defaults $device sg13g2 [dict create {*}$parameters]]
+    set generated ${device}_[magic::get_gencell_hash $defaults]
+    if {[lsearch [cellname list allcells] $generated] >= 0} {
+        pushstack $generated
+        flatten $name
+        popstack
+    } else {
+        cellname rename [magic::gencell_makecell sg13g2::$device {*}$parameters] $name
+    }
+    return $name
+}
+
 # Distance between the head contacts of a strip of length l, as the kit
 # generator draws them
 proc bias_span {device l} {
     return [expr {round($l * 100.0) / 100.0 + ($device eq "rsil" ? 0.4 : 0.56)}]
 }
 
-# Vertical strip with its lower head contact centred at x y, returning the y of
-# both heads
-proc bias_strip {device w l x y} {
+# Vertical strip of cell name with its lower head contact centred at x y,
+# returning the y of both heads
+proc bias_strip {name device w l x y} {
     set span [bias_span $device $l]
-    bias_place $device [list w $w l $l bar 0 guard 0] $x [expr {$y + $span / 2.0}]
+    set cell [bias_resistor $name $device $w $l]
+    getcell $cell child 0 0 parent [bias_um $x] [bias_um [expr {$y + $span / 2.0}]]
     return [list $y [expr {$y + $span}]]
 }
 
@@ -217,11 +238,12 @@ proc bias_head {x w y} {
     bias_paint metal1 [expr {$x - $half}] [expr {$y - 0.105}] [expr {$x + $half}] [expr {$y + 0.105}]
 }
 
-# Series chain of n strips, the first at x and the others step apart, with the
-# upper heads of both end strips free
-proc bias_chain {device w l n x step y} {
+# Series chain of n strips, the first at x and the others step apart. The last
+# strip's upper head is free, and so is the first strip's upper head for an even
+# n or its lower head for an odd n.
+proc bias_chain {name device w l n x step y} {
     for {set k 0} {$k < $n} {incr k} {
-        set heads [bias_strip $device $w $l [expr {$x + $k * $step}] $y]
+        set heads [bias_strip $name $device $w $l [expr {$x + $k * $step}] $y]
     }
     for {set k 0} {$k < $n - 1} {incr k} {
         set head [lindex $heads [expr {($n - $k) % 2 ? 1 : 0}]]
@@ -240,7 +262,7 @@ proc bias_chain {device w l n x step y} {
 # that cell loaded.
 proc bias_draw {name {npn_gds ""}} {
     global bias_size bias_npn_gds bias_island
-    foreach key {m1_nf m2_nf m8_nf m9_nf m3_nf m4_nf rb1_n rb2_n} {
+    foreach key {m1_nf m2_nf m8_nf m9_nf m3_nf m4_nf} {
         if {$bias_size($key) % 2} {
             error "bias_draw: $key must be even"
         }
@@ -273,7 +295,11 @@ proc bias_draw {name {npn_gds ""}} {
     set row_b_top   [expr {$row_b + $w}]
     set rail_y      [expr {$row_b_top + 2.4}]
     set span        [expr {max([bias_span rppd $bias_size(rb1_l)], [bias_span rppd $bias_size(rb2_l)])}]
-    set q_y         [expr {$rail_y + max(5.8, $span + 3.4)}]
+    set re_span     [expr {max([bias_span rsil $bias_size(re1_l)], [bias_span rsil $bias_size(re2_l)])}]
+    set re_y        [expr {$rail_y + 2.5}]
+
+    # the emitter strips stand on the rail and end 0.8 um under the top edge
+    set q_y         [expr {$rail_y + max(5.8, $span + 3.4, 2.5 + $re_span + 0.8 - 6.8)}]
     set height      [expr {$q_y + 6.8}]
     set route_y     [expr {$height - 3.2}]
     set pad_y       [expr {$height - 1.5}]
@@ -458,7 +484,7 @@ proc bias_draw {name {npn_gds ""}} {
     set rs_x [expr {$rs_dummy_left + $rs_pitch}]
     set rs_dummy_right [expr {$rs_x + $rs_pitch}]
     foreach x [list $rs_dummy_left $rs_x $rs_dummy_right] {
-        lassign [bias_strip rppd $bias_size(rs_w) $bias_size(rs_l) $x [expr {([lindex $rs_y 0] + [lindex $rs_y 1]) / 2.0}]] \
+        lassign [bias_strip res_rs rppd $bias_size(rs_w) $bias_size(rs_l) $x [expr {([lindex $rs_y 0] + [lindex $rs_y 1]) / 2.0}]] \
             rs_bottom rs_top
     }
 
@@ -555,14 +581,16 @@ proc bias_draw {name {npn_gds ""}} {
     # --------------------------------------------------------------------------
     # Replicas and their resistors
     # --------------------------------------------------------------------------
-    set q1_x [expr {$centre - 8.5}]
-    set q2_x [expr {$centre + 8.5}]
+    set q1_x [expr {$centre - 12.0}]
+    set q2_x [expr {$centre + 12.0}]
     getcell npn13G2_nx1 child 0 0 parent [bias_um $q1_x] [bias_um $q_y]
     getcell npn13G2_nx1 child 0 0 parent [bias_um $q2_x] [bias_um $q_y]
 
-    # collectors on Metal1 and Metal2 up to the vb1 and vb2 routes
+    # collectors on Metal1 and Metal2 up to the vb1 and vb2 routes. Metal1 is
+    # drawn wider than the collector bar, so that the replica current stays
+    # under 1 mA/um where Metal1 alone carries it.
     foreach x [list $q1_x $q2_x] {
-        bias_paint metal1 [expr {$x - 0.925}] [expr {$q_y + 1.01}] [expr {$x + 0.925}] [expr {$route_y + 2.0}]
+        bias_paint metal1 [expr {$x - 1.2}] [expr {$q_y + 1.01}] [expr {$x + 1.2}] [expr {$route_y + 2.0}]
         bias_paint metal2 [expr {$x - 0.925}] [expr {$q_y + 1.3}] [expr {$x + 0.925}] [expr {$route_y + 2.0}]
         bias_paint via1 [expr {$x - 0.8}] [expr {$q_y + 1.4}] [expr {$x + 0.8}] [expr {$route_y + 1.4}]
         bias_paint via2 [expr {$x - 0.8}] [expr {$route_y + 0.1}] [expr {$x + 0.8}] [expr {$route_y + 1.4}]
@@ -571,46 +599,58 @@ proc bias_draw {name {npn_gds ""}} {
     bias_paint metal3 [expr {$q2_x - 0.925}] $route_y $vb2_end [expr {$route_y + 2.0}]
     bias_paint metal2 [expr {$q2_x - 1.5}] [expr {$route_y + 0.5}] [expr {$q2_x + 1.5}] $height
 
-    # emitter strips between the replicas, lower heads on the rail
-    foreach q_x [list $q1_x $q2_x] x [list [expr {$q1_x + 5.0}] [expr {$q2_x - 5.0}]] device {re1 re2} {
-        lassign [bias_strip rsil $bias_size(${device}_w) $bias_size(${device}_l) $x [expr {$rail_y + 2.5}]] bottom top
-        bias_head $x $bias_size(${device}_w) $bottom
-        bias_paint metal1 [expr {$x - 0.48}] [expr {$rail_y + 1.0}] [expr {$x + 0.48}] $bottom
-        bias_paint metal2 [expr {$x - 0.43}] [expr {$rail_y + 1.0}] [expr {$x + 0.43}] $bottom
+    # emitter strips either side of the vss column, lower heads on the rail.
+    # Metal1 and Metal2 keep the strip's width from head to rail and emitter.
+    foreach q_x [list $q1_x $q2_x] x [list [expr {$centre - 5.0}] [expr {$centre + 5.0}]] device {re1 re2} {
+        set strip_w $bias_size(${device}_w)
+        set edge [expr {$strip_w / 2.0 - 0.07}]
+        lassign [bias_strip res_${device}r rsil $strip_w $bias_size(${device}_l) $x $re_y] bottom top
+        bias_paint metal1 [expr {$x - $edge}] [expr {$rail_y + 1.0}] [expr {$x + $edge}] $bottom
+        bias_paint metal2 [expr {min($x, $centre) - $edge}] $rail_y [expr {max($x, $centre) + $edge}] $bottom
         bias_paint metal2 [expr {min($x, $q_x) - 0.43}] [expr {$q_y - 0.785}] [expr {max($x, $q_x) + 0.43}] [expr {$q_y + 0.77}]
-        bias_paint metal2 [expr {$x - 0.43}] [expr {min($top, $q_y) - 0.145}] [expr {$x + 0.43}] [expr {max($top, $q_y) + 0.145}]
+        bias_paint metal2 [expr {$x - $edge}] [expr {min($top, $q_y) - 0.145}] [expr {$x + $edge}] [expr {max($top, $q_y) + 0.145}]
     }
 
-    # Rb1r to the left, with Rline beyond its first strip
+    # Base chains hang from the base row, or stand on it when their count is
+    # odd, so that the free head of the first strip meets the base
     set base_y [expr {$q_y - 1.14}]
+    foreach chain {rb1 rb2} {
+        set chain_span [bias_span rppd $bias_size(${chain}_l)]
+        set low($chain) [expr {$base_y - ($bias_size(${chain}_n) % 2 ? 0.0 : $chain_span)}]
+        set high($chain) [expr {$low($chain) + $chain_span}]
+    }
+
+    # Rb1r to the left, with Rline beyond its far strip
     set rb1_x [expr {$q1_x - 4.85 - $bias_size(rb1_w) / 2.0}]
     set rb1_step [expr {-($bias_size(rb1_w) + 1.0)}]
-    set rb1_low [expr {$base_y - [bias_span rppd $bias_size(rb1_l)]}]
-    bias_chain rppd $bias_size(rb1_w) $bias_size(rb1_l) $bias_size(rb1_n) $rb1_x $rb1_step $rb1_low
+    bias_chain res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $bias_size(rb1_n) $rb1_x $rb1_step $low(rb1)
     set rb1_first [expr {$rb1_x + ($bias_size(rb1_n) - 1) * $rb1_step}]
     set line_x [expr {$rb1_first + $rb1_step}]
-    bias_strip rppd $bias_size(rb1_w) $bias_size(rb1_l) $line_x $rb1_low
-    bias_paint metal1 $line_x [expr {$base_y - 0.105}] $rb1_first [expr {$base_y + 0.105}]
+    bias_strip res_rline rppd $bias_size(rb1_w) $bias_size(rb1_l) $line_x $low(rb1)
+    bias_paint metal1 $line_x [expr {$high(rb1) - 0.105}] $rb1_first [expr {$high(rb1) + 0.105}]
     bias_paint metal1 [expr {$q1_x - 0.975}] [expr {$q_y - 1.26}] $rb1_x [expr {$q_y - 1.02}]
     bias_head $rb1_x $bias_size(rb1_w) $base_y
 
     # Rb2r to the right
     set rb2_x [expr {$q2_x + 4.85 + $bias_size(rb2_w) / 2.0}]
     set rb2_step [expr {$bias_size(rb2_w) + 1.0}]
-    set rb2_low [expr {$base_y - [bias_span rppd $bias_size(rb2_l)]}]
-    bias_chain rppd $bias_size(rb2_w) $bias_size(rb2_l) $bias_size(rb2_n) $rb2_x $rb2_step $rb2_low
+    bias_chain res_rb2r rppd $bias_size(rb2_w) $bias_size(rb2_l) $bias_size(rb2_n) $rb2_x $rb2_step $low(rb2)
     set rb2_first [expr {$rb2_x + ($bias_size(rb2_n) - 1) * $rb2_step}]
     bias_paint metal1 $rb2_x [expr {$q_y - 1.26}] [expr {$q2_x + 0.975}] [expr {$q_y - 1.02}]
     bias_head $rb2_x $bias_size(rb2_w) $base_y
 
-    # chain starts up to vb1 and vb2
-    foreach x [list [expr {($line_x + $rb1_first) / 2.0}] $rb2_first] {
-        bias_paint metal1 [expr {$x - 0.3}] $base_y [expr {$x + 0.3}] [expr {$route_y + 1.0}]
+    # chain ends up to vb1 and vb2
+    foreach x [list [expr {($line_x + $rb1_first) / 2.0}] $rb2_first] y [list $high(rb1) $high(rb2)] {
+        bias_paint metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$route_y + 1.0}]
         bias_stack [expr {$x - 0.2}] [expr {$route_y + 0.1}] [expr {$x + 0.2}] [expr {$route_y + 0.9}] 1 3
     }
 
+    # The vb2 route stops short of the vdd feed's Metal3, so Rb2r's far end is
+    # brought back to Q2r's collector on Metal2
+    bias_paint metal2 $q2_x [expr {$route_y + 0.1}] [expr {$rb2_first + 0.2}] [expr {$route_y + 0.9}]
+
     # Rline's far end out to the left edge
-    bias_paint metal2 0 [expr {$rb1_low - 0.3}] [expr {$line_x + 0.43}] [expr {$rb1_low + 0.3}]
+    bias_paint metal2 0 [expr {$low(rb1) - 0.3}] [expr {$line_x + 0.43}] [expr {$low(rb1) + 0.3}]
 
     # --------------------------------------------------------------------------
     # MIM capacitors over the mirror
@@ -652,7 +692,7 @@ proc bias_draw {name {npn_gds ""}} {
     # --------------------------------------------------------------------------
     bias_port vb1 metal3 $vb1_x [expr {$route_y - 4.0}] [expr {$vb1_x + 3.0}] [expr {$route_y - 2.0}]
     bias_port vb2 metal2 [expr {$q2_x - 1.5}] $pad_y [expr {$q2_x + 1.5}] $height
-    bias_port vline metal2 0 [expr {$rb1_low - 0.3}] 1.0 [expr {$rb1_low + 0.3}]
+    bias_port vline metal2 0 [expr {$low(rb1) - 0.3}] 1.0 [expr {$low(rb1) + 0.3}]
     bias_port vdd metal2 $vdd_left $pad_y [expr {$vdd_left + 4.0}] $height
     bias_port vdd metal2 $vdd_right $pad_y [expr {$vdd_right + 4.0}] $height
     bias_port vss metal2 [expr {$centre - 2.0}] $pad_y [expr {$centre + 2.0}] $height
