@@ -6,7 +6,7 @@ import sys
 
 import pya
 
-SIZES = (1, 4, 10)
+SIZES = (1, 4, 5, 10)
 
 out_dir = globals().get("out") or (sys.argv[1] if len(sys.argv) > 1 else "build/layout")
 
