@@ -14,29 +14,35 @@ C {devices/iopin.sym} 60 -640 0 0 {name=p5 lab=vb2}
 C {devices/iopin.sym} 60 -610 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 60 -580 0 0 {name=p7 lab=vss}
 T {Stage 1} 300 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 420 -680 0 0 {name=R1 w=10e-6 l=1.80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -680 0 0 {name=R1 w=12e-6 l=2.21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 -710 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 420 -650 0 0 {name=l2 lab=x1}
 T {54 ohm, balances the slow and fast corner tilts} 450 -695 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 -540 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+T {12 um wide, 35 contacts an end, under 0.27 mA at ff_hot} 450 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 -540 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l3 lab=x1}
 C {devices/lab_pin.sym} 380 -540 0 0 {name=l4 lab=b1}
 C {devices/lab_pin.sym} 420 -510 0 0 {name=l5 lab=e1}
 C {devices/lab_pin.sym} 420 -540 0 0 {name=l6 lab=vss}
-T {6 mA, 1.5 mA an emitter, low rb for noise} 450 -555 0 0 0.2 0.2 {}
-T {Re1, four 36.4 ohm rsil strips in parallel, the unit of Re1r} 300 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 420 -400 0 0 {name=Re1a w=1e-6 l=3.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {6 mA, 1.2 mA an emitter, low rb for noise} 450 -555 0 0 0.2 0.2 {}
+T {five emitters, one for each Re1 strip, so Q1r stays one unit} 450 -535 0 0 0.2 0.2 {}
+T {Re1, five 45.3 ohm rsil strips in parallel, the unit of Re1r} 300 -470 0 0 0.2 0.2 {}
+T {3 um strips, 8 contacts an end, under 0.27 mA at ff_hot} 300 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 420 -400 0 0 {name=Re1a w=3e-6 l=18.25e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l7 lab=e1}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rsil.sym} 500 -400 0 0 {name=Re1b w=1e-6 l=3.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 500 -400 0 0 {name=Re1b w=3e-6 l=18.25e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -430 0 0 {name=l9 lab=e1}
 C {devices/lab_pin.sym} 500 -370 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/rsil.sym} 580 -400 0 0 {name=Re1c w=1e-6 l=3.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 580 -400 0 0 {name=Re1c w=3e-6 l=18.25e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 580 -430 0 0 {name=l11 lab=e1}
 C {devices/lab_pin.sym} 580 -370 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rsil.sym} 660 -400 0 0 {name=Re1d w=1e-6 l=3.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 660 -400 0 0 {name=Re1d w=3e-6 l=18.25e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 660 -430 0 0 {name=l13 lab=e1}
 C {devices/lab_pin.sym} 660 -370 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/rsil.sym} 740 -400 0 0 {name=Re1e w=3e-6 l=18.25e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 740 -430 0 0 {name=l61 lab=e1}
+C {devices/lab_pin.sym} 740 -370 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 420 -280 0 0 {name=Ce1 model=cap_cmim w=20.4e-6 l=19e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l16 lab=e1}
@@ -63,34 +69,35 @@ C {devices/lab_pin.sym} 920 -470 0 0 {name=l27 lab=e2}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l28 lab=vss}
 T {12 mA, 6 mA peak a cell for 3 dBm} 950 -515 0 0 0.2 0.2 {}
 T {Re2, ten 50 ohm rsil strips in parallel, the unit of Re2r} 800 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 920 -370 0 0 {name=Re2a w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {3 um strips, 8 contacts an end, under 0.27 mA at ff_hot} 800 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 920 -370 0 0 {name=Re2a w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l29 lab=e2}
 C {devices/lab_pin.sym} 920 -340 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rsil.sym} 1000 -370 0 0 {name=Re2b w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -370 0 0 {name=Re2b w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -400 0 0 {name=l31 lab=e2}
 C {devices/lab_pin.sym} 1000 -340 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rsil.sym} 1080 -370 0 0 {name=Re2c w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1080 -370 0 0 {name=Re2c w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l33 lab=e2}
 C {devices/lab_pin.sym} 1080 -340 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/rsil.sym} 1160 -370 0 0 {name=Re2d w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1160 -370 0 0 {name=Re2d w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1160 -400 0 0 {name=l35 lab=e2}
 C {devices/lab_pin.sym} 1160 -340 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/rsil.sym} 1240 -370 0 0 {name=Re2e w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1240 -370 0 0 {name=Re2e w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1240 -400 0 0 {name=l37 lab=e2}
 C {devices/lab_pin.sym} 1240 -340 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/rsil.sym} 1320 -370 0 0 {name=Re2f w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1320 -370 0 0 {name=Re2f w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l39 lab=e2}
 C {devices/lab_pin.sym} 1320 -340 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/rsil.sym} 1400 -370 0 0 {name=Re2g w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 -370 0 0 {name=Re2g w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -400 0 0 {name=l41 lab=e2}
 C {devices/lab_pin.sym} 1400 -340 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/rsil.sym} 1480 -370 0 0 {name=Re2h w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1480 -370 0 0 {name=Re2h w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l43 lab=e2}
 C {devices/lab_pin.sym} 1480 -340 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/rsil.sym} 1560 -370 0 0 {name=Re2i w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1560 -370 0 0 {name=Re2i w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1560 -400 0 0 {name=l45 lab=e2}
 C {devices/lab_pin.sym} 1560 -340 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/rsil.sym} 1640 -370 0 0 {name=Re2j w=1e-6 l=5.94e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1640 -370 0 0 {name=Re2j w=3e-6 l=20.18e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1640 -400 0 0 {name=l47 lab=e2}
 C {devices/lab_pin.sym} 1640 -340 0 0 {name=l48 lab=vss}
 T {Base termination and its bypass} 1300 -800 0 0 0.3 0.3 {}
