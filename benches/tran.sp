@@ -37,7 +37,7 @@ rtick tick 0 1k
 vsrs  srs 0 0.14
 xsrs  srs 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 vsr1  sr1 0 0.3
-xsr1  sr1 0 0 rppd w=10e-6 l=1.80e-6 m=1 b=0
+xsr1  sr1 0 0 rppd w=12e-6 l=2.21e-6 m=1 b=0
 
 .control
 * The core is simulated as extracted, a flat netlist whose inner nets and
