@@ -6,9 +6,9 @@
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 array set gain_cell_size {
-    r1_w    10       r1_l    1.80
-    re1_w   1        re1_l   3.97     re1_n   4
-    re2_w   1        re2_l   5.94     re2_n   10
+    r1_w    12       r1_l    2.21
+    re1_w   3        re1_l   18.25    re1_n   5
+    re2_w   3        re2_l   20.18    re2_n   10
     rt_w    4        rt_l    0.66
     ce1_w   20.4     ce1_l   19
     cc      30
@@ -19,7 +19,7 @@ array set gain_cell_size {
 # Frame, rails and npn cells
 # ------------------------------------------------------------------------------
 set gain_cell_pitch       160
-set gain_cell_height      88
+set gain_cell_height      104
 set gain_cell_rail_layer  metal7
 
 # Rail edges in um, bottom and top, on TopMetal2
@@ -110,15 +110,29 @@ proc gain_cell_strips {cell count w l x y vss_y} {
     return [list $left $right $top $bottom]
 }
 
+# A generated device cell renamed to name, so that scripts find it in the GDS by
+# name. A cell of that name made before is used again.
+proc gain_cell_device {name device args} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+        cellname rename $cell $name
+    }
+    return $name
+}
+
 proc gain_cell_port {name index layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
 
+
 # ------------------------------------------------------------------------------
 # Gain cell
 # ------------------------------------------------------------------------------
+# Re1 and Re2 stand in one row on the Cb plate, Ce1 over Re1, and Q1, R1 and Q2
+# in a row under the top edge, where the tabs are. Rt and the b2 and bypass
+# straps take the column between Re2 and the Cc block.
 proc gain_cell_draw {name} {
     global gain_cell_size gain_cell_pitch gain_cell_height gain_cell_rail gain_cell_rail_layer
     array set size [array get gain_cell_size]
@@ -126,12 +140,12 @@ proc gain_cell_draw {name} {
     set height $gain_cell_height
 
     # npn and device cells
-    set npn1 [gain_cell_npn 4]
+    set npn1 [gain_cell_npn 5]
     set npn2 [gain_cell_npn 10]
-    set r1   [magic::gencell_makecell sg13g2::rppd w $size(r1_w) l $size(r1_l) bar 0 guard 0]
-    set re1  [magic::gencell_makecell sg13g2::rsil w $size(re1_w) l $size(re1_l) bar 0 guard 0]
-    set re2  [magic::gencell_makecell sg13g2::rsil w $size(re2_w) l $size(re2_l) bar 0 guard 0]
-    set rt   [magic::gencell_makecell sg13g2::rppd w $size(rt_w) l $size(rt_l) bar 0 guard 0]
+    set r1   [gain_cell_device res_r1  rppd w $size(r1_w)  l $size(r1_l)  bar 0 guard 0]
+    set re1  [gain_cell_device res_re1 rsil w $size(re1_w) l $size(re1_l) bar 0 guard 0]
+    set re2  [gain_cell_device res_re2 rsil w $size(re2_w) l $size(re2_l) bar 0 guard 0]
+    set rt   [gain_cell_device res_rt  rppd w $size(rt_w)  l $size(rt_l)  bar 0 guard 0]
     set ce1  [magic::gencell_makecell sg13g2::cap_cmim w $size(ce1_w) l $size(ce1_l)]
     set cc   [magic::gencell_makecell sg13g2::cap_cmim w $size(cc) l $size(cc)]
     set cb   [magic::gencell_makecell sg13g2::cap_cmim w $size(cb) l $size(cb)]
@@ -187,33 +201,76 @@ proc gain_cell_draw {name} {
     gain_cell_stack 5 7 $l2_left $l2_bottom $l2_right $height
 
     # --------------------------------------------------------------------------
-    # First stage: Q1, R1, Re1, Ce1
+    # Emitter strips: Re1 and Re2 in one row at one pitch
+    # --------------------------------------------------------------------------
+    # Both vss bars reach down to the Cb bottom plate. The substrate tie under
+    # the Re1 vss bar sets the strips' lower end.
+    set plate_top    [expr {$row1 - $cb_bottom_plate}]
+    set strip_bottom [expr {$plate_top + 0.4 + 3.5}]
+    set strip_pitch  [expr {$size(re1_w) + 0.8}]
+    set ce1_tie_left  [expr {$slot - $cb_top_plate + 1.7}]
+    set ce1_tie_right [expr {$ce1_tie_left + 2.1}]
+
+    set re1x [expr {$ce1_tie_left + 0.5 + $size(re1_w) / 2.0 - 0.02}]
+    lassign [gain_cell_strips $re1 $size(re1_n) $size(re1_w) $size(re1_l) $re1x \
+        [expr {$strip_bottom + $size(re1_l) / 2.0}] $plate_top] re1_left re1_right re1_top re1_bottom
+
+    set re2x [expr {$re1x + $size(re1_n) * $strip_pitch}]
+    lassign [gain_cell_strips $re2 $size(re2_n) $size(re2_w) $size(re2_l) $re2x \
+        [expr {$strip_bottom + $size(re2_l) / 2.0}] $plate_top] re2_left re2_right re2_top re2_bottom
+
+    # Substrate tie under the Re1 vss bar
+    gain_cell_paint metal1 $re1_left [expr {$re1_bottom - 3.5}] $re1_right [expr {$re1_bottom - 1.5}]
+    gain_cell_paint ptap $re1_left [expr {$re1_bottom - 3.5}] $re1_right [expr {$re1_bottom - 2.5}]
+    gain_cell_paint ptapc [expr {$re1_left + 0.15}] [expr {$re1_bottom - 3.35}] [expr {$re1_right - 0.15}] [expr {$re1_bottom - 2.65}]
+
+    # --------------------------------------------------------------------------
+    # Ce1 over Re1
+    # --------------------------------------------------------------------------
+    # The Ce1 bottom plate stands on the Re1 e1 bar, which is stacked up to
+    # Metal5 under it, and carries Ic1 from Q1 down to the bar.
+    set ce1_bottom_x  [expr {$size(ce1_w) / 2.0 + 0.6}]
+    set ce1_bottom_y  [expr {$size(ce1_l) / 2.0 + 0.6}]
+    set ce1_top_x     [expr {$size(ce1_w) / 2.0 - 0.2}]
+    set ce1_top_y     [expr {$size(ce1_l) / 2.0 - 0.2}]
+    set ce1x          [expr {$ce1_tie_right + 0.4 + $ce1_bottom_x}]
+    set ce1y          [expr {$re1_top + 1.5 + $ce1_bottom_y}]
+    set ce1_link      [expr {$ce1y + $ce1_bottom_y}]
+    gain_cell_place $ce1 $ce1x $ce1y
+    gain_cell_stack 3 5 [expr {$ce1x - $ce1_bottom_x}] [expr {$re1_top + 0.055}] $re1_right [expr {$re1_top + 1.5}]
+
+    # Ce1 top plate to the Cb plate on its left
+    # The tie is kept 1.64 um from the Cb top plate (TM1.b), and Ce1 more than
+    # 0.6 um from the landing, because both Metal5 plates are wide (M5.f). It
+    # stays level with the Cb plate, which ends at row1 + slot.
+    set ce1_tie_bottom [expr {$ce1y - $ce1_top_y + 1}]
+    set ce1_tie_top    [expr {$row1 + $slot - $cb_bottom_plate - 0.6}]
+    gain_cell_paint metal5 [expr {$slot - $cb_bottom_plate}] $ce1_tie_bottom [expr {$ce1_tie_right - 0.32}] $ce1_tie_top
+    gain_cell_paint metal6 $ce1_tie_left $ce1_tie_bottom [expr {$ce1x - $ce1_top_x + 1}] $ce1_tie_top
+    gain_cell_paint via5 [expr {$ce1_tie_left + 0.32}] [expr {$ce1_tie_bottom + 0.32}] \
+        [expr {$ce1_tie_right - 0.32}] [expr {$ce1_tie_top - 0.32}]
+
+    # --------------------------------------------------------------------------
+    # Top row: Q1, R1 and Q2, 5 um under the top edge
+    # --------------------------------------------------------------------------
+    # The npn cells reach 3.33 um below their origin, and Q1 stands over Ce1.
+    set qy [expr {$height - 5}]
+    if {$qy - 3.5 < $ce1_link} {
+        error "gain_cell_draw: Ce1 reaches [format %.2f $ce1_link], over Q1 at $qy"
+    }
+
+    # --------------------------------------------------------------------------
+    # First stage: Q1, R1
     # --------------------------------------------------------------------------
     set q1x      40
-    set q1y      76
-    set q1_span  [expr {1.85 * 3}]
-    lassign [gain_cell_transistor $npn1 4 $q1x $q1y $height] q1_left q1_right
+    set q1y      $qy
+    set q1_span  [expr {1.85 * 4}]
+    lassign [gain_cell_transistor $npn1 5 $q1x $q1y $height] q1_left q1_right
 
-    # R1 above Q1, x1 at its lower head
-    set r1x [expr {$q1x + $q1_span / 2.0}]
-    set r1y [expr {$q1y + 4.5 + $size(r1_l) / 2.0 + 0.61}]
-    set r1_head_left  [expr {$r1x - $size(r1_w) / 2.0 + 0.07}]
-    set r1_head_right [expr {$r1x + $size(r1_w) / 2.0 - 0.07}]
-    gain_cell_place $r1 $r1x $r1y
-    gain_cell_paint metal2 $r1_head_left [expr {$q1y + 1.05}] $r1_head_right \
-        [expr {$r1y - $size(r1_l) / 2.0 - 0.055}]
-
-    # vdd from the upper head of R1 to a strap down to the rail
-    set vdd_left  58
-    set vdd_right 62
-    set vdd_low   [expr {$r1y + $size(r1_l) / 2.0 + 0.055}]
-    set vdd_high  [expr {$vdd_low + 3.2}]
-    gain_cell_paint metal2 $r1_head_left $vdd_low $vdd_right $vdd_high
-    gain_cell_paint metal3 $r1_head_left $vdd_low $vdd_right $vdd_high
-    gain_cell_paint via2 [expr {$r1_head_left + 0.05}] [expr {$vdd_low + 0.05}] \
-        [expr {$vdd_right - 0.05}] [expr {$vdd_high - 0.05}]
-    gain_cell_stack 2 7 $vdd_left [expr {$vdd_high - 4}] $vdd_right $vdd_high
-    gain_cell_paint metal7 $vdd_left $vdd_bottom $vdd_right $vdd_high
+    # e1: emitter down on Metal3 to a Metal5 band on the Ce1 plate
+    gain_cell_paint via2 [expr {$q1_left + 0.05}] [expr {$q1y - 0.735}] [expr {$q1_right - 0.05}] [expr {$q1y + 0.72}]
+    gain_cell_paint metal3 $q1_left $ce1_link $q1_right [expr {$q1y + 0.77}]
+    gain_cell_stack 3 5 $q1_left $ce1_link $q1_right [expr {$ce1_link + 1.8}]
 
     # Base down to a strip, then up the left side to the b1 tab
     # The base bar is too narrow for Via1 on Magic's cut grid, so Metal1 is
@@ -226,82 +283,74 @@ proc gain_cell_draw {name} {
     gain_cell_paint metal2 $b1_left [expr {$q1y - 2.0}] [expr {$b1_left + 1.2}] $height
     gain_cell_stack 2 7 $b1_left [expr {$height - 4}] $b1_right $height
 
-    # Ce1 below Q1, Re1 strips to its right
-    set ce1_bottom_x  [expr {$size(ce1_w) / 2.0 + 0.6}]
-    set ce1_bottom_y  [expr {$size(ce1_l) / 2.0 + 0.6}]
-    set ce1_top_x     [expr {$size(ce1_w) / 2.0 - 0.2}]
-    set ce1_tie_left  [expr {$slot - $cb_top_plate + 1.7}]
-    set ce1_tie_right [expr {$ce1_tie_left + 2.1}]
-    set ce1x          [expr {$ce1_tie_right + 0.4 + $ce1_bottom_x}]
-    set ce1y          [expr {$row1 - $cb_bottom_plate + 0.7 + $ce1_bottom_y}]
-    gain_cell_place $ce1 $ce1x $ce1y
+    # R1 right of Q1, its upper head under a band from the collector (x1)
+    # The band runs on Metal2 to Metal5, clear of the R1 body below it.
+    set r1_half [expr {$size(r1_w) / 2.0 + 0.2}]
+    set r1_head [expr {$size(r1_w) / 2.0 - 0.07}]
+    set r1x     [expr {$q1x + 10.75 + 1.0 + $r1_half}]
+    set r1y     [expr {$q1y + 1.05 - $size(r1_l) / 2.0 - 0.055}]
+    gain_cell_place $r1 $r1x $r1y
+    gain_cell_stack 2 5 $q1_right [expr {$q1y + 1.05}] [expr {$r1x + $r1_head}] [expr {$q1y + 3.5}]
 
-    set re1x [expr {$ce1x + $ce1_bottom_x + 2.1}]
-    lassign [gain_cell_strips $re1 $size(re1_n) $size(re1_w) $size(re1_l) $re1x $ce1y \
-        [expr {$row1 - $cb_bottom_plate}]] re1_left re1_right re1_top re1_bottom
-
-    # Substrate tie under the vss bar
-    gain_cell_paint metal1 $re1_left [expr {$re1_bottom - 3.5}] $re1_right [expr {$re1_bottom - 1.5}]
-    gain_cell_paint ptap $re1_left [expr {$re1_bottom - 3.5}] $re1_right [expr {$re1_bottom - 2.5}]
-    gain_cell_paint ptapc [expr {$re1_left + 0.15}] [expr {$re1_bottom - 3.35}] [expr {$re1_right - 0.15}] [expr {$re1_bottom - 2.65}]
-
-    # e1: emitter, Re1 bar and the Ce1 bottom plate on one Metal3 plate
-    set ce1_link [expr {$ce1y + $ce1_bottom_y}]
-    gain_cell_paint via2 [expr {$q1_left + 0.05}] [expr {$q1y - 0.735}] [expr {$q1_right - 0.05}] [expr {$q1y + 0.72}]
-    gain_cell_paint metal3 $q1_left $ce1_link $q1_right [expr {$q1y + 0.77}]
-    gain_cell_paint metal3 $q1_left [expr {$re1_top + 0.055}] $re1_right [expr {$ce1_link + 1.8}]
-    gain_cell_stack 3 5 $q1_left $ce1_link $q1_right [expr {$ce1_link + 1.8}]
-
-    # Ce1 top plate to the Cb plate on its left
-    # The tie is kept 1.64 um from the Cb top plate (TM1.b), and Ce1 more than
-    # 0.6 um from the landing, because both Metal5 plates are wide (M5.f).
-    set ce1_tie_bottom [expr {$ce1y - 5}]
-    set ce1_tie_top    [expr {$ce1y + 5}]
-    gain_cell_paint metal5 [expr {$slot - $cb_bottom_plate}] $ce1_tie_bottom [expr {$ce1_tie_right - 0.32}] $ce1_tie_top
-    gain_cell_paint metal6 $ce1_tie_left $ce1_tie_bottom [expr {$ce1x - $ce1_top_x + 1}] $ce1_tie_top
-    gain_cell_paint via5 [expr {$ce1_tie_left + 0.32}] [expr {$ce1_tie_bottom + 0.32}] \
-        [expr {$ce1_tie_right - 0.32}] [expr {$ce1_tie_top - 0.32}]
+    # vdd from the lower head of R1 to a strap down to the rail
+    # The strap keeps 1.64 um from the Ce1 top plate (TM1.b).
+    set vdd_left  [expr {$ce1x + $ce1_top_x + 2.2}]
+    set vdd_right [expr {$r1x + $r1_head - 0.5}]
+    set vdd_high  [expr {$r1y - $size(r1_l) / 2.0 - 0.7}]
+    gain_cell_paint metal2 $vdd_left [expr {$vdd_high - 3}] $vdd_right [expr {$r1y - $size(r1_l) / 2.0 - 0.055}]
+    gain_cell_stack 2 7 $vdd_left [expr {$vdd_high - 3}] $vdd_right $vdd_high
+    gain_cell_paint metal7 $vdd_left $vdd_bottom $vdd_right $vdd_high
 
     # --------------------------------------------------------------------------
-    # Second stage: Q2, Re2, Rt
+    # Second stage: Q2, Re2 feed, Rt
     # --------------------------------------------------------------------------
-    set q2x      67.6
-    set q2y      82
+    set q2x      [expr {$r1x + $r1_half + 1.0 + 3.35}]
+    set q2y      $qy
     set q2_span  [expr {1.85 * 9}]
     lassign [gain_cell_transistor $npn2 10 $q2x $q2y $height] q2_left q2_right
 
-    # Base strip out to the b2 stack beside the Cc block
-    set b2_left  90.5
-    set b2_right 96.0
+    # e2: emitter down to the Re2 bar, which is widened on Metal3 so that the
+    # outer strips' current runs along it. The long run is on Metal4, because
+    # a Metal3 plate over 10 um wide would need 0.6 um from the collector's
+    # Metal3 (M3.f); the Metal4 plate keeps that space below the collector's.
+    set e2_band [expr {$re2_top + 6}]
+    set e2_head [expr {$q2y - 4}]
+    gain_cell_paint via2 [expr {$q2_left + 0.05}] [expr {$q2y - 0.735}] [expr {$q2_right - 0.05}] [expr {$q2y + 0.72}]
+    gain_cell_paint metal3 $q2_left $e2_head $q2_right [expr {$q2y + 0.77}]
+    gain_cell_paint metal3 $re2_left [expr {$re2_top + 0.055}] $re2_right $e2_band
+    gain_cell_paint metal4 $q2_left [expr {$re2_top + 0.055}] $q2_right [expr {$q2y + 0.4}]
+    gain_cell_paint via3 [expr {$q2_left + 0.05}] [expr {$re2_top + 0.105}] [expr {$q2_right - 0.05}] [expr {$e2_band - 0.05}]
+    gain_cell_paint via3 [expr {$q2_left + 0.05}] [expr {$e2_head + 0.05}] [expr {$q2_right - 0.05}] [expr {$q2y + 0.35}]
+
+    # Base strip out to the b2 stack beside the Cc block, then down on TopMetal1
+    # to the Cc top plate
+    set b2_left  [expr {$q2x + 20 + 3.0}]
+    set b2_right [expr {$b2_left + 4}]
+    set b2_low   [expr {$re2_top + 4.5}]
+    set cc_edge  [expr {3 * $slot + $cc_top_plate + 0.4}]
     gain_cell_paint metal1 [expr {$q2x - 0.975}] [expr {$q2y - 2.0}] [expr {$q2x + $q2_span + 0.975}] [expr {$q2y - 1.02}]
     gain_cell_paint via1 [expr {$q2x - 0.925}] [expr {$q2y - 1.95}] [expr {$q2x + $q2_span + 0.925}] [expr {$q2y - 1.07}]
     gain_cell_paint metal2 [expr {$q2x - 0.975}] [expr {$q2y - 2.0}] $b2_right [expr {$q2y - 1.035}]
     gain_cell_stack 2 6 $b2_left [expr {$q2y - 4}] $b2_right [expr {$q2y - 1}]
-    gain_cell_paint metal6 $b2_left [expr {$q2y - 4}] [expr {3 * $slot + $cc_top_plate + 0.4}] [expr {$q2y - 1}]
+    gain_cell_paint metal6 $b2_left $b2_low $b2_right [expr {$q2y - 1}]
 
-    # Re2 strips under Q2
-    set re2_pitch [expr {$size(re2_w) + 0.8}]
-    set re2x      [expr {$q2x + $q2_span / 2.0 - ($size(re2_n) - 1) * $re2_pitch / 2.0}]
-    lassign [gain_cell_strips $re2 $size(re2_n) $size(re2_w) $size(re2_l) $re2x [expr {$q2y - 7.5}] \
-        [expr {$row1 - $cb_bottom_plate}]] re2_left re2_right re2_top re2_bottom
-
-    # e2: emitter to the Re2 bar on Metal3
-    gain_cell_paint via2 [expr {$q2_left + 0.05}] [expr {$q2y - 0.735}] [expr {$q2_right - 0.05}] [expr {$q2y + 0.72}]
-    gain_cell_paint metal3 $q2_left [expr {$re2_top + 0.055}] $q2_right [expr {$q2y + 0.77}]
-
-    # Rt between the base strip and a bypass strap from the Cb plate
-    set rtx     [expr {($b2_left + $b2_right) / 2.0 - 1}]
-    set rty     [expr {$q2y - 5}]
-    set rt_head [expr {$size(rt_w) / 2.0 - 0.07}]
+    # Rt in the column right of Re2, its upper head to b2 and its lower head to
+    # a bypass strap from the Cb plate
+    set column_left  [expr {$re2_right + 1.5}]
+    set bypass_right [expr {3 * $slot - $cb_top_plate - 0.6}]
+    set rt_head      [expr {$size(rt_w) / 2.0 - 0.07}]
+    set rtx          [expr {$column_left + $size(rt_w) / 2.0 + 0.05}]
+    set rty          [expr {$b2_low - 3}]
     gain_cell_place $rt $rtx $rty
     gain_cell_paint metal2 [expr {$rtx - $rt_head}] [expr {$rty + $size(rt_l) / 2.0 + 0.055}] \
-        [expr {$rtx + $rt_head}] [expr {$q2y - 1.035}]
-    gain_cell_paint metal2 [expr {$rtx - $rt_head}] [expr {$rty - 3.5}] \
+        [expr {$rtx + $rt_head}] [expr {$b2_low + 1}]
+    gain_cell_stack 2 6 $column_left $b2_low $bypass_right [expr {$b2_low + 3}]
+    gain_cell_paint metal6 $column_left $b2_low $cc_edge [expr {$b2_low + 3}]
+
+    gain_cell_paint metal2 [expr {$rtx - $rt_head}] [expr {$rty - 5}] \
         [expr {$rtx + $rt_head}] [expr {$rty - $size(rt_l) / 2.0 - 0.055}]
-    set bypass_left  89.0
-    set bypass_right [expr {3 * $slot - $cb_top_plate - 0.6}]
-    gain_cell_stack 2 6 $bypass_left [expr {$rty - 6}] $bypass_right [expr {$rty - 3}]
-    gain_cell_paint metal6 $bypass_left [expr {$row1 - $cb_top_plate - 0.8}] $bypass_right [expr {$rty - 3}]
+    gain_cell_stack 2 6 $column_left [expr {$rty - 6}] $bypass_right [expr {$rty - 3}]
+    gain_cell_paint metal6 $column_left [expr {$row1 - $cb_top_plate - 0.8}] $bypass_right [expr {$rty - 3}]
 
     # --------------------------------------------------------------------------
     # Riso under the rails, from vb2 to the bypass plate
