@@ -293,11 +293,14 @@ proc gain_cell_draw {name} {
     gain_cell_stack 2 5 $q1_right [expr {$q1y + 1.05}] [expr {$r1x + $r1_head}] [expr {$q1y + 3.5}]
 
     # vdd from the lower head of R1 to a strap down to the rail
-    # The strap keeps 1.64 um from the Ce1 top plate (TM1.b).
+    # Metal2 takes the whole head, so that the current of R1's left half runs
+    # along 3.6 um of Metal2 and not along the head. The strap keeps 1.64 um
+    # from the Ce1 top plate (TM1.b).
     set vdd_left  [expr {$ce1x + $ce1_top_x + 2.2}]
     set vdd_right [expr {$r1x + $r1_head - 0.5}]
     set vdd_high  [expr {$r1y - $size(r1_l) / 2.0 - 0.7}]
-    gain_cell_paint metal2 $vdd_left [expr {$vdd_high - 3}] $vdd_right [expr {$r1y - $size(r1_l) / 2.0 - 0.055}]
+    gain_cell_paint metal2 [expr {$r1x - $r1_head}] [expr {$vdd_high - 3}] [expr {$r1x + $r1_head}] \
+        [expr {$r1y - $size(r1_l) / 2.0 - 0.055}]
     gain_cell_stack 2 7 $vdd_left [expr {$vdd_high - 3}] $vdd_right $vdd_high
     gain_cell_paint metal7 $vdd_left $vdd_bottom $vdd_right $vdd_high
 
