@@ -193,12 +193,13 @@ proc gain_cell_draw {name} {
     gain_cell_paint metal5 1 [expr {$vss_bottom + 0.5}] $vss_link_right [expr {$row0 + $cb_bottom_plate}]
     gain_cell_stack 5 7 1 [expr {$vss_bottom + 0.5}] $vss_link_right [expr {$vss_top - 0.5}]
 
-    # l2 tab from the Cc bottom plate
+    # l2 tab from the Cc bottom plate, up on TopMetal2 alone above its stack
     set l2_left   100
     set l2_right  104.5
     set l2_bottom [expr {$row1 + $slot - $cc_top_plate + 1.64}]
-    gain_cell_paint metal5 $l2_left [expr {$row1 + $slot - $cc_bottom_plate}] $l2_right $height
-    gain_cell_stack 5 7 $l2_left $l2_bottom $l2_right $height
+    gain_cell_paint metal5 $l2_left [expr {$row1 + $slot - $cc_bottom_plate}] $l2_right [expr {$l2_bottom + 4}]
+    gain_cell_stack 5 7 $l2_left $l2_bottom $l2_right [expr {$l2_bottom + 4}]
+    gain_cell_paint metal7 $l2_left $l2_bottom $l2_right $height
 
     # --------------------------------------------------------------------------
     # Emitter strips: Re1 and Re2 in one row at one pitch
@@ -284,13 +285,14 @@ proc gain_cell_draw {name} {
     gain_cell_stack 2 7 $b1_left [expr {$height - 4}] $b1_right $height
 
     # R1 right of Q1, its upper head under a band from the collector (x1)
-    # The band runs on Metal2 to Metal5, clear of the R1 body below it.
+    # The band runs on Metal2 to Metal5, 1.6 um high for Ic1 (12.8 mA), clear
+    # of the R1 body below it.
     set r1_half [expr {$size(r1_w) / 2.0 + 0.2}]
     set r1_head [expr {$size(r1_w) / 2.0 - 0.07}]
     set r1x     [expr {$q1x + 10.75 + 1.0 + $r1_half}]
     set r1y     [expr {$q1y + 1.05 - $size(r1_l) / 2.0 - 0.055}]
     gain_cell_place $r1 $r1x $r1y
-    gain_cell_stack 2 5 $q1_right [expr {$q1y + 1.05}] [expr {$r1x + $r1_head}] [expr {$q1y + 3.5}]
+    gain_cell_stack 2 5 $q1_right [expr {$q1y + 1.05}] [expr {$r1x + $r1_head}] [expr {$q1y + 2.65}]
 
     # vdd from the lower head of R1 to a strap down to the rail
     # Metal2 takes the whole head, so that the current of R1's left half runs
