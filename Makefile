@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= /usr/bin/python3
 VENV    := build/venv
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES  := gain_cell bias coil termination
+LEAVES  := gain_cell bias decap coil termination
 BENCHES := sparam noise tran startup compression cell_y bvcer coil_q ratings supply
 NETLISTS = $(LEAVES:%=build/netlist/%.spice) build/netlist/fretap_core.spice \
            build/netlist/passives.spice
