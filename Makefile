@@ -13,7 +13,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem comments out the top cell's .subckt and .ends lines; an include needs them
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
-LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl
+LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl layout/decap.tcl
 
 .PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye clean
 
@@ -39,11 +39,12 @@ build/netlist/coil.spice: cells/coil.sch
 	sed -i 's/^\*\*\.subckt coil a b$$/**.subckt coil a b l=0.625n/' $@
 	@grep -q '^\*\*\.subckt coil a b l=' $@ || { echo "$@: no .subckt coil"; rm -f $@; exit 1; }
 
-# The core's schematic for lvs and simulation: both leaves with their .subckt
+# The core's schematic for lvs and simulation: the leaves with their .subckt
 # lines restored, then the hand-written core
 build/netlist/fretap_core.spice: build/netlist/gain_cell.spice build/netlist/bias.spice \
-                                 spice/fretap_core.spice
-	$(RESTORE_SUBCKT) build/netlist/gain_cell.spice build/netlist/bias.spice > $@
+                                 build/netlist/decap.spice spice/fretap_core.spice
+	$(RESTORE_SUBCKT) build/netlist/gain_cell.spice build/netlist/bias.spice \
+	    build/netlist/decap.spice > $@
 	cat spice/fretap_core.spice >> $@
 
 # Coils and terminations for the drawn core's own configuration

@@ -50,9 +50,10 @@ proc decap_port {name layer x1 y1 x2 y2} {
 # left corner at 0 0. vdd is on bars along the bottom and top edges, Metal1 on
 # the gate contacts and Metal2 to Metal5 over the whole width, so blocks placed
 # side by side join their bars. vss is a plate on Metal2 to Metal5 over the
-# active, 0.8 um in from the left and right edges.
+# active, 0.8 um in from the left and right edges, whose corners are left in
+# decap_plate for the level above.
 proc decap_draw {name width height} {
-    global decap_size
+    global decap_size decap_plate
     set w  $decap_size(finger_w)
     set l  $decap_size(l)
     set nf $decap_size(nf)
@@ -101,7 +102,8 @@ proc decap_draw {name width height} {
     # The plate stays 0.7 um from the bars, because both are wide (Mn.f)
     set plate_bottom [expr {$bottom_bar + 0.7}]
     set plate_top    [expr {$top_bar - 0.7}]
-    decap_stack 2 5 $margin $plate_bottom [expr {$width - $margin}] $plate_top
+    set decap_plate [list $margin $plate_bottom [expr {$width - $margin}] $plate_top]
+    decap_stack 2 5 {*}$decap_plate
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + 0.15 + $i * $pitch}]
         decap_paint via1 [expr {$x - 0.1}] [expr {$plate_bottom + 0.06}] \
@@ -122,7 +124,7 @@ proc decap_draw {name width height} {
     # Ports
     # --------------------------------------------------------------------------
     decap_port vdd metal2 0 0 $width $bottom_bar
-    decap_port vss metal2 $margin $plate_bottom [expr {$width - $margin}] $plate_top
+    decap_port vss metal2 {*}$decap_plate
 
     select clear
     return $name

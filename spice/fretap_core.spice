@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* fretap_core.spice    Three gain cells and their bias
+* fretap_core.spice    Three gain cells, their bias and decoupling
 * ------------------------------------------------------------------------------
 .subckt fretap_core b1_1 b1_2 b1_3 x1_1 x1_2 x1_3 l2_1 l2_2 l2_3 c2_1 c2_2 c2_3
 + vline vdd vss
@@ -11,5 +11,11 @@ xcell3 b1_3 x1_3 l2_3 c2_3 vb2 vdd vss gain_cell
 
 * Bias
 xbias vb1 vb2 vline vdd vss bias
+
+* Decoupling, two blocks either side of the bias
+xdecap1 vdd vss decap
+xdecap2 vdd vss decap
+xdecap3 vdd vss decap
+xdecap4 vdd vss decap
 
 .ends fretap_core
