@@ -59,11 +59,16 @@ lassign $gain_cell_rail(vdd) vdd_bottom vdd_top
 set bus_bottom [expr {$pad_top + 2}]
 set bus_top    [expr {$pad_top + 5}]
 
-# vss straight up to its rail
+# vss straight up to its rail. Above the pad the strap is 10 um wide, because
+# it carries the ground current of the whole core (90 mA at ff_hot), which
+# must stay 20 percent under TopMetal2's 16 mA/um.
+set vss_width 10
 lassign $bias_pad(vss) left right
 set left  [expr {$bias_x + $left - 1}]
 set right [expr {$bias_x + $right + 1}]
 gain_cell_paint metal2 $left $pad_bottom $right [expr {$bus_top + 2}]
+set left  [expr {$bias_x + $bias_centre - $vss_width / 2.0}]
+set right [expr {$bias_x + $bias_centre + $vss_width / 2.0}]
 gain_cell_stack 2 7 $left $bus_bottom $right [expr {$bus_top + 2}]
 gain_cell_paint metal7 $left $bus_bottom $right [expr {$vss_bottom + 1}]
 set vss_label [list $left $bus_bottom $right [expr {$bus_bottom + 2}]]
