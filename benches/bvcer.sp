@@ -14,9 +14,9 @@
 * supply through resistors near their design currents.
 xcell b1 x1 l2 c2 vb2 vdd 0 gain_cell
 xlp   x1 l2 coil l=0.34n
-rq1r  vdd vb1 180
+rq1r  vdd vb1 250
 xq1r  vb1 vb1 e1r 0 npn13G2 Nx=1
-r1r   e1r 0   36.4
+r1r   e1r 0   45.3
 rb1   vb1 b1  150
 rq2r  vdd vb2 220
 xq2r  vb2 vb2 e2r 0 npn13G2 Nx=1

@@ -30,9 +30,9 @@ ltee  ntee c2   1
 * The bias block is not part of this bench, which characterises one cell. Two
 * replica diodes at the design currents set vb1 and vb2, and b1 takes vb1
 * through a 1 H choke, which is open at every sp frequency.
-iq1r  vdd vb1 1.5m
+iq1r  vdd vb1 1.2m
 xq1r  vb1 vb1 e1r 0 npn13G2 Nx=1
-r1r   e1r 0   36.4
+r1r   e1r 0   45.3
 lb1   vb1 b1  1
 iq2r  vdd vb2 1.2m
 xq2r  vb2 vb2 e2r 0 npn13G2 Nx=1

@@ -87,10 +87,10 @@ echo "ic2_1_ma = $&ic2_1_ma"
 echo "ic2_2_ma = $&ic2_2_ma"
 echo "ic2_3_ma = $&ic2_3_ma"
 
-* Cell currents over the reference against their design ratios: Ic1 is four
-* times Q1r's, fed with 29.5 Iref, and Ic2 ten times Q2r's, fed with 24.25 Iref,
+* Cell currents over the reference against their design ratios: Ic1 is five
+* times Q1r's, fed with 23.75 Iref, and Ic2 ten times Q2r's, fed with 24.25 Iref,
 * each less the base currents that the feed supplies at tt
-let k1 = 4 * 29.5 / (1 + 13 / 580)
+let k1 = 5 * 23.75 / (1 + 16 / 580)
 let k2 = 10 * 24.25 / (1 + 31 / 580)
 compose bias_error values ic1_1_a/(k1*iref_a)-1 ic1_2_a/(k1*iref_a)-1 ic1_3_a/(k1*iref_a)-1 ic2_1_a/(k2*iref_a)-1 ic2_2_a/(k2*iref_a)-1 ic2_3_a/(k2*iref_a)-1
 let bias_error_high_pct = 100 * vecmax(bias_error)
