@@ -202,23 +202,42 @@ proc gain_cell_draw {name} {
     gain_cell_paint metal7 $l2_left $l2_bottom $l2_right $height
 
     # --------------------------------------------------------------------------
-    # Emitter strips: Re1 and Re2 in one row at one pitch
+    # Top row level and Ce1 under Q1
     # --------------------------------------------------------------------------
-    # Both vss bars reach down to the Cb bottom plate. The substrate tie under
-    # the Re1 vss bar sets the strips' lower end.
-    set plate_top    [expr {$row1 - $cb_bottom_plate}]
-    set strip_bottom [expr {$plate_top + 0.4 + 3.5}]
-    set strip_pitch  [expr {$size(re1_w) + 0.8}]
+    # The npn cells reach 3.33 um below their origin, and the Ce1 bottom plate
+    # ends 0.22 um under that, whatever the strips below it.
+    set qy            [expr {$height - 5}]
+    set ce1_bottom_x  [expr {$size(ce1_w) / 2.0 + 0.6}]
+    set ce1_bottom_y  [expr {$size(ce1_l) / 2.0 + 0.6}]
+    set ce1_top_x     [expr {$size(ce1_w) / 2.0 - 0.2}]
+    set ce1_top_y     [expr {$size(ce1_l) / 2.0 - 0.2}]
+    set ce1_link      [expr {$qy - 3.55}]
+    set ce1y          [expr {$ce1_link - $ce1_bottom_y}]
+
+    # --------------------------------------------------------------------------
+    # Emitter strips: Re1 under Ce1, Re2 up to the Rt column
+    # --------------------------------------------------------------------------
+    # Re1 hangs from the Ce1 plate and Re2 stands on the strip floor over the
+    # Cb plate, ending 1.5 um short of the Rt column. A change of strip size
+    # then moves no strap. Both vss bars reach down to the Cb bottom plate.
+    set plate_top     [expr {$row1 - $cb_bottom_plate}]
+    set strip_bottom  [expr {$plate_top + 0.4 + 3.5}]
     set ce1_tie_left  [expr {$slot - $cb_top_plate + 1.7}]
     set ce1_tie_right [expr {$ce1_tie_left + 2.1}]
+    set column_left   90.66
 
-    set re1x [expr {$ce1_tie_left + 0.5 + $size(re1_w) / 2.0 - 0.02}]
+    set re1_high [expr {$ce1y - $ce1_bottom_y - 1.5}]
+    set re1x     [expr {$ce1_tie_left + 0.5 + $size(re1_w) / 2.0 - 0.02}]
     lassign [gain_cell_strips $re1 $size(re1_n) $size(re1_w) $size(re1_l) $re1x \
-        [expr {$strip_bottom + $size(re1_l) / 2.0}] $plate_top] re1_left re1_right re1_top re1_bottom
+        [expr {$re1_high - $size(re1_l) / 2.0}] $plate_top] re1_left re1_right re1_top re1_bottom
 
-    set re2x [expr {$re1x + $size(re1_n) * $strip_pitch}]
+    set re2_pitch [expr {$size(re2_w) + 0.8}]
+    set re2x      [expr {$column_left - 1.5 + 0.02 - $size(re2_w) / 2.0 - ($size(re2_n) - 1) * $re2_pitch}]
     lassign [gain_cell_strips $re2 $size(re2_n) $size(re2_w) $size(re2_l) $re2x \
         [expr {$strip_bottom + $size(re2_l) / 2.0}] $plate_top] re2_left re2_right re2_top re2_bottom
+    if {$re2_left - $re1_right < 0.8} {
+        error "gain_cell_draw: Re1 ends at [format %.2f $re1_right], on Re2 at [format %.2f $re2_left]"
+    }
 
     # Substrate tie under the Re1 vss bar
     gain_cell_paint metal1 $re1_left [expr {$re1_bottom - 3.5}] $re1_right [expr {$re1_bottom - 1.5}]
@@ -230,13 +249,7 @@ proc gain_cell_draw {name} {
     # --------------------------------------------------------------------------
     # The Ce1 bottom plate stands on the Re1 e1 bar, which is stacked up to
     # Metal5 under it, and carries Ic1 from Q1 down to the bar.
-    set ce1_bottom_x  [expr {$size(ce1_w) / 2.0 + 0.6}]
-    set ce1_bottom_y  [expr {$size(ce1_l) / 2.0 + 0.6}]
-    set ce1_top_x     [expr {$size(ce1_w) / 2.0 - 0.2}]
-    set ce1_top_y     [expr {$size(ce1_l) / 2.0 - 0.2}]
-    set ce1x          [expr {$ce1_tie_right + 0.4 + $ce1_bottom_x}]
-    set ce1y          [expr {$re1_top + 1.5 + $ce1_bottom_y}]
-    set ce1_link      [expr {$ce1y + $ce1_bottom_y}]
+    set ce1x [expr {$ce1_tie_right + 0.4 + $ce1_bottom_x}]
     gain_cell_place $ce1 $ce1x $ce1y
     gain_cell_stack 3 5 [expr {$ce1x - $ce1_bottom_x}] [expr {$re1_top + 0.055}] $re1_right [expr {$re1_top + 1.5}]
 
@@ -250,15 +263,6 @@ proc gain_cell_draw {name} {
     gain_cell_paint metal6 $ce1_tie_left $ce1_tie_bottom [expr {$ce1x - $ce1_top_x + 1}] $ce1_tie_top
     gain_cell_paint via5 [expr {$ce1_tie_left + 0.32}] [expr {$ce1_tie_bottom + 0.32}] \
         [expr {$ce1_tie_right - 0.32}] [expr {$ce1_tie_top - 0.32}]
-
-    # --------------------------------------------------------------------------
-    # Top row: Q1, R1 and Q2, 5 um under the top edge
-    # --------------------------------------------------------------------------
-    # The npn cells reach 3.33 um below their origin, and Q1 stands over Ce1.
-    set qy [expr {$height - 5}]
-    if {$qy - 3.5 < $ce1_link} {
-        error "gain_cell_draw: Ce1 reaches [format %.2f $ce1_link], over Q1 at $qy"
-    }
 
     # --------------------------------------------------------------------------
     # First stage: Q1, R1
@@ -318,13 +322,18 @@ proc gain_cell_draw {name} {
     # outer strips' current runs along it. The long run is on Metal4, because
     # a Metal3 plate over 10 um wide would need 0.6 um from the collector's
     # Metal3 (M3.f); the Metal4 plate keeps that space below the collector's.
-    set e2_band [expr {$re2_top + 6}]
-    set e2_head [expr {$q2y - 4}]
+    # Narrow strips leave the Re2 bar shorter than Q2, so the run covers only
+    # the span over both.
+    set e2_band  [expr {$re2_top + 6}]
+    set e2_head  [expr {$q2y - 4}]
+    set e2_left  [expr {max($q2_left, $re2_left)}]
+    set e2_right [expr {min($q2_right, $re2_right)}]
     gain_cell_paint via2 [expr {$q2_left + 0.05}] [expr {$q2y - 0.735}] [expr {$q2_right - 0.05}] [expr {$q2y + 0.72}]
     gain_cell_paint metal3 $q2_left $e2_head $q2_right [expr {$q2y + 0.77}]
     gain_cell_paint metal3 $re2_left [expr {$re2_top + 0.055}] $re2_right $e2_band
-    gain_cell_paint metal4 $q2_left [expr {$re2_top + 0.055}] $q2_right [expr {$q2y + 0.4}]
-    gain_cell_paint via3 [expr {$q2_left + 0.05}] [expr {$re2_top + 0.105}] [expr {$q2_right - 0.05}] [expr {$e2_band - 0.05}]
+    gain_cell_paint metal4 $q2_left $e2_head $q2_right [expr {$q2y + 0.4}]
+    gain_cell_paint metal4 $e2_left [expr {$re2_top + 0.055}] $e2_right $e2_head
+    gain_cell_paint via3 [expr {$e2_left + 0.05}] [expr {$re2_top + 0.105}] [expr {$e2_right - 0.05}] [expr {$e2_band - 0.05}]
     gain_cell_paint via3 [expr {$q2_left + 0.05}] [expr {$e2_head + 0.05}] [expr {$q2_right - 0.05}] [expr {$q2y + 0.35}]
 
     # Base strip out to the b2 stack beside the Cc block, then down on TopMetal1
@@ -341,7 +350,6 @@ proc gain_cell_draw {name} {
 
     # Rt in the column right of Re2, its upper head to b2 and its lower head to
     # a bypass strap from the Cb plate
-    set column_left  [expr {$re2_right + 1.5}]
     set bypass_right [expr {3 * $slot - $cb_top_plate - 0.6}]
     set rt_head      [expr {$size(rt_w) / 2.0 - 0.07}]
     set rtx          [expr {$column_left + $size(rt_w) / 2.0 + 0.05}]
