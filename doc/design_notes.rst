@@ -231,6 +231,17 @@ repository alone. Each chosen point was then run with ``signoff sim``.
     1.9 mA an emitter there, under the model's 3 mA. The replica Q2r runs 14 K cooler than Q2,
     which is the error that R13 of the review budgets.
 
+3.8 Straps crossed at narrow emitter strips
+    The gain cell placed Re2 at a running pitch after Re1 and the Rt column after Re2. Drawn with
+    0.5 um strips of the same resistance (2.03 and 2.36 um long), the Re2 row's right end and the
+    Rt column moved 37.5 um left while Q2 and the b2 stack stayed, so the b2 strap crossed the e2
+    feed and both Ce1 plates. lvs found b2, e1 and e2 of every cell on vss and the Re2 bar open.
+    Re1 now hangs from the Ce1 plate, which Q1 places, Re2 ends 1.5 um short of an Rt column fixed
+    at x = 90.66 um, and the e2 feed runs down only over the span that Q2 and the Re2 bar share.
+    Ten sets of strip sizes from 0.5 to 3 um wide and 2 to 21 um long, the corners of that range
+    among them, then passed drc and lvs, and the nominal cell's GDS is unchanged (KLayout
+    LayoutDiff of the core).
+
 4 Model
 -------
 

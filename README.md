@@ -161,11 +161,13 @@ holds one listed miss, marked as an expected failure: `tests/test_tone.py::test_
 reads a tone 0.7 % low at 30 samples a period, so the transient benches force at least 100
 samples a period.
 
-Three faults are planted: `tests/faults/end_coils_whole.patch` (the end coils of both lines at a
-whole section, caught by the ripple row) and `tests/faults/q2_four_emitters.patch` (Q2 of every
+Four faults are planted: `tests/faults/end_coils_whole.patch` (the end coils of both lines at a
+whole section, caught by the ripple row), `tests/faults/q2_four_emitters.patch` (Q2 of every
 cell drawn from the four-emitter npn13G2 cell, in schematic and layout alike, caught by the
-model's p1db row) in `signoff/fretap.toml`, and `tests/faults/re2_strip_missing.patch` (Re2 drawn
-with nine of its ten strips, caught by lvs) in `signoff/fretap_core.toml`.
+model's p1db row) and `tests/faults/emitter_strips_narrow.patch` (Re1 and Re2 drawn as 0.5 um
+strips of the same resistance, with one contact an end, caught by the contact_current row) in
+`signoff/fretap.toml`, and `tests/faults/re2_strip_missing.patch` (Re2 drawn with nine of its
+ten strips, caught by lvs) in `signoff/fretap_core.toml`.
 
 Design failures and their fixes are kept in `doc/design_notes.rst`, the review findings with their
 coverage in `doc/design_review.rst`, and the crossings of the corners in `runs/crossings.md`.
