@@ -188,7 +188,7 @@ eye: netlist venv layout
 	  echo "This page is written by \`make eye\` from runs/eye.toml, which runs the sparam bench and"; \
 	  echo "benches/eye.sp at tt on the extracted core with the schematic coils and terminations."; \
 	  echo "The eye bench drives a 32 Gb/s PRBS7 stream (seed 0x7F, 12 ps edges, -20 dBm into 50 ohm)"; \
-	  echo "from 3.95 us after power-up, and reads the eye over the last four pattern periods of the"; \
+	  echo "from 3.95 us after power-up for ten pattern periods, and reads the eye over the last four of the"; \
 	  echo "transient. The sparam bench reads the same eye from S21. The lines below are the command's"; \
 	  echo "own summary, as printed."; echo; echo '```'; \
 	  grep -E '^(sparam|eye|row) ' build/eye/sim.txt; echo '```'; } > runs/eye_tt.md

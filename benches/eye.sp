@@ -25,14 +25,14 @@ rload load 0 50
 * ------------------------------------------------------------------------------
 * The levels of +-44.7 mV open circuit give +-22.4 mV across 50 ohm. The stream
 * starts at 3.95 us, once the bias has settled, and a triangle with a corner
-* every 2 ps from there holds the time step at 16 points a bit.
+* every 2.5 ps from there holds the time step at 12.5 points a bit.
 rsrc  src in 50
-vtick tick 0 pwl(0 0 2p 1 4p 0) r=0 td=3.95u
+vtick tick 0 pwl(0 0 2.5p 1 5p 0) r=0 td=3.95u
 rtick tick 0 1k
 
 .control
 save v(load)
-tran 1n 4.0016u 0 10n
+tran 1n 3.98969u 0 10n
 wrdata eye.txt v(load)
 .endc
 .end

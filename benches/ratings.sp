@@ -102,11 +102,12 @@ meas tran bp_2_v  avg v(xdut.xcore.xcell2_bypass) from=3.5u to=3.99u
 meas tran bp_3_v  avg v(xdut.xcore.xcell3_bypass) from=3.5u to=3.99u
 
 * Collector currents from the DC drop of the line coils, 1 ohm a nH. Keep
-* rcoil equal to lsec in spice/fretap.spice.
-let rcoil = 0.55
+* rcoil and rout equal to lcoll and lcoll_out in spice/fretap.spice.
+let rcoil = 0.506
+let rout = 0.118
 let ic2_1 = (lc1_v - c2_1_v) / rcoil
 let ic2_2 = (lc2_v - c2_2_v) / rcoil - ic2_1
-let ic2_3 = (lc3_v - c2_3_v) / (rcoil / 2) - ic2_1 - ic2_2
+let ic2_3 = (lc3_v - c2_3_v) / rout - ic2_1 - ic2_2
 
 * Loads for the post, one line each: kind, name, cell, value in A or W.
 * Rb1r and Rb2r are chains of 15 Rline and 20 Rt strips, each strip carrying

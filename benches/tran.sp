@@ -57,11 +57,12 @@ let ic1_2 = (v(vdd) - v(xdut.x1_2)) / r1
 let ic1_3 = (v(vdd) - v(xdut.x1_3)) / r1
 
 * Collector currents from the DC drop of the line coils, 1 ohm a nH. Keep
-* rcoil equal to lsec in spice/fretap.spice.
-let rcoil = 0.55
+* rcoil and rout equal to lcoll and lcoll_out in spice/fretap.spice.
+let rcoil = 0.506
+let rout = 0.118
 let ic2_1 = (v(xdut.xlc1.n) - v(xdut.c2_1)) / rcoil
 let ic2_2 = (v(xdut.xlc2.n) - v(xdut.c2_2)) / rcoil - ic2_1
-let ic2_3 = (v(xdut.xlc3.n) - v(xdut.c2_3)) / (rcoil / 2) - ic2_1 - ic2_2
+let ic2_3 = (v(xdut.xlc3.n) - v(xdut.c2_3)) / rout - ic2_1 - ic2_2
 meas tran idle_w  avg supply from=3.5u to=3.99u
 meas tran iref_a  avg iref   from=3.5u to=3.99u
 meas tran ic1_1_a avg ic1_1  from=3.5u to=3.99u

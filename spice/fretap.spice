@@ -3,8 +3,16 @@
 * ------------------------------------------------------------------------------
 .include fretap_core.spice
 
-.param lsec = 0.55n
-.param lpeak = 0.34n
+* Line coils, set with the pads on the extracted core. The collector line's end
+* coils are well under half a section, which holds its impedance up to the band
+* edge and balances the slow and fast corners' tilts.
+.param lbase     = 0.507n
+.param lbase_in  = 0.240n
+.param lbase_end = 0.234n
+.param lcoll     = 0.506n
+.param lcoll_end = 0.112n
+.param lcoll_out = 0.118n
+.param lpeak     = 0.380n
 
 .subckt fretap in out vdd vss
 
@@ -18,18 +26,18 @@ xcore b1_1 b1_2 b1_3 x1_1 x1_2 x1_3 l2_1 l2_2 l2_3 c2_1 c2_2 c2_3 vline vdd vss
 + fretap_core
 
 * Base line
-xlb0 inb  b1_1  coil l={lsec/2}
-xlb1 b1_1 b1_2  coil l={lsec}
-xlb2 b1_2 b1_3  coil l={lsec}
-xlb3 b1_3 vline coil l={lsec/2}
+xlb0 inb  b1_1  coil l={lbase_in}
+xlb1 b1_1 b1_2  coil l={lbase}
+xlb2 b1_2 b1_3  coil l={lbase}
+xlb3 b1_3 vline coil l={lbase_end}
 xtb  vline vss  termination
 
 * Collector line, DC from the output's bias tee
 xtc  cend vss   termination
-xlc0 cend c2_1  coil l={lsec/2}
-xlc1 c2_1 c2_2  coil l={lsec}
-xlc2 c2_2 c2_3  coil l={lsec}
-xlc3 c2_3 out   coil l={lsec/2}
+xlc0 cend c2_1  coil l={lcoll_end}
+xlc1 c2_1 c2_2  coil l={lcoll}
+xlc2 c2_2 c2_3  coil l={lcoll}
+xlc3 c2_3 out   coil l={lcoll_out}
 
 * Peaking coils, x1 to the interstage MIM
 xlp1 x1_1 l2_1  coil l={lpeak}
@@ -37,10 +45,10 @@ xlp2 x1_2 l2_2  coil l={lpeak}
 xlp3 x1_3 l2_3  coil l={lpeak}
 
 * Line pads, trimmed on the extracted core to balance the corner tilts
-xpb1 b1_1 vss cap_cmim w=10.08e-6 l=10.08e-6 m=1
-xpb2 b1_2 vss cap_cmim w=10.08e-6 l=10.08e-6 m=1
-xpb3 b1_3 vss cap_cmim w=10.08e-6 l=10.08e-6 m=1
-xpc1 c2_1 vss cap_cmim w=8.51e-6 l=8.51e-6 m=1
-xpc2 c2_2 vss cap_cmim w=8.51e-6 l=8.51e-6 m=1
-xpc3 c2_3 vss cap_cmim w=8.51e-6 l=8.51e-6 m=1
+xpb1 b1_1 vss cap_cmim w=9.31e-6 l=9.31e-6 m=1
+xpb2 b1_2 vss cap_cmim w=9.31e-6 l=9.31e-6 m=1
+xpb3 b1_3 vss cap_cmim w=9.31e-6 l=9.31e-6 m=1
+xpc1 c2_1 vss cap_cmim w=7.11e-6 l=7.11e-6 m=1
+xpc2 c2_2 vss cap_cmim w=7.11e-6 l=7.11e-6 m=1
+xpc3 c2_3 vss cap_cmim w=7.11e-6 l=7.11e-6 m=1
 .ends fretap

@@ -237,7 +237,7 @@ def test_amplifier_splits_into_core_and_passives():
     assert core.ports == ["b1_1", "b1_2", "b1_3", "c2_1", "c2_2", "c2_3", "vline"]
     assert sorted(i.name for i in core.instances) == ["xcore", "xlp1", "xlp2", "xlp3"]
     assert sum(len(block.placements) for block in parts[1:]) == 19
-    assert any(line.startswith(".param lsec") for line in parameters)
+    assert any(line.startswith(".param lbase") for line in parameters)
 
 
 def test_netlist_without_the_top_fails():
