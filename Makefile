@@ -141,6 +141,9 @@ plots: venv layout
 	$(PLOT) group-delay $(foreach corner,$(CORNERS),$(corner)=$(RUN)/sparam/$(corner)/fretap.s2p) \
 	    --output doc/group_delay.png --title "Fretap group delay at five corners, extracted core" \
 	    --run "$(RUN_NAME)"
+	$(PLOT) supply $(foreach corner,$(CORNERS),$(corner)=$(RUN)/supply/$(corner)/supply.txt) \
+	    --output doc/supply.png --title "Fretap gain from a vdd ripple to the output, extracted core" \
+	    --run "$(RUN_NAME)"
 	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
 
 characteristics: venv
@@ -177,6 +180,7 @@ crossings: netlist venv layout
 # PRBS7 transient at tt beside the linear eye, outside CI
 # ------------------------------------------------------------------------------
 # -20 dBm into 50 ohm is +-22.4 mV at the load, +-44.7 mV open circuit
+EYE_WINDOW := --start 3.97381250e-6 --stop 3.98968750e-6
 EYE_SOURCE := --name vbits --nodes src 0 --low=-44.7e-3 --high=44.7e-3 --start=3.95e-6
 
 eye: netlist venv layout
@@ -192,6 +196,9 @@ eye: netlist venv layout
 	  echo "transient. The sparam bench reads the same eye from S21. The lines below are the command's"; \
 	  echo "own summary, as printed."; echo; echo '```'; \
 	  grep -E '^(sparam|eye|row) ' build/eye/sim.txt; echo '```'; } > runs/eye_tt.md
+	$(PLOT) eye build/eye/run/spec/sparam/tt/fretap.s2p doc/eye_tran_tt.png \
+	    --record build/eye/run/spec/eye/tt/eye.txt $(EYE_WINDOW) \
+	    --title "Fretap 32 Gb/s PRBS7 eye at tt, S21 and transient, extracted core" --run "make eye"
 
 # ------------------------------------------------------------------------------
 # Gain spread over PVT, one model group at a time, outside CI
@@ -203,9 +210,9 @@ SPLIT_CORNERS := $(foreach end,$(SPLIT_ENDS),$(end) $(SPLIT_GROUPS:%=$(end)_%))
 gain-split: netlist venv layout
 	@mkdir -p build/gain_split
 	signoff sim runs/gain_split.toml sparam --corner $(subst $() ,$(COMMA),$(SPLIT_CORNERS)) \
-	    --samples 0 -j 4 --out build/gain_split | tee build/gain_split/sim.txt; \
+	    --samples 0 -j 4 --out build/gain_split/run | tee build/gain_split/sim.txt; \
 	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
-	$(VENV)/bin/python -m fretap.split build/gain_split/spec/values.csv \
+	$(VENV)/bin/python -m fretap.split build/gain_split/run/spec/values.csv \
 	    $(SPLIT_ENDS:%=--end %) --output runs/gain_split.md
 
 signoff: netlist venv layout

@@ -231,17 +231,6 @@ repository alone. Each chosen point was then run with ``signoff sim``.
     1.9 mA an emitter there, under the model's 3 mA. The replica Q2r runs 14 K cooler than Q2,
     which is the error that R13 of the review budgets.
 
-3.8 Straps crossed at narrow emitter strips
-    The gain cell placed Re2 at a running pitch after Re1 and the Rt column after Re2. Drawn with
-    0.5 um strips of the same resistance (2.03 and 2.36 um long), the Re2 row's right end and the
-    Rt column moved 37.5 um left while Q2 and the b2 stack stayed, so the b2 strap crossed the e2
-    feed and both Ce1 plates. lvs found b2, e1 and e2 of every cell on vss and the Re2 bar open.
-    Re1 now hangs from the Ce1 plate, which Q1 places, Re2 ends 1.5 um short of an Rt column fixed
-    at x = 90.66 um, and the e2 feed runs down only over the span that Q2 and the Re2 bar share.
-    Ten sets of strip sizes from 0.5 to 3 um wide and 2 to 21 um long, the corners of that range
-    among them, then passed drc and lvs, and the nominal cell's GDS is unchanged (KLayout
-    LayoutDiff of the core).
-
 4 Model
 -------
 
@@ -318,3 +307,117 @@ them, all at tt in scratch folders unless a signoff command is named.
     stepped run in two halves that run at once was tried and dropped: a half that starts at a
     large level lacks the bias shift that the levels before it build up over nanoseconds, and
     P1dB fell from 8.55 to 7.66 dBm at tt.
+
+5 Ratings, decoupling and link figures
+--------------------------------------
+
+The failures below were met while bringing every strip of the core inside the kit's ratings,
+adding decoupling and the link figures, and retuning the lines. Figures are from the extracted
+core in the ``signoff sim signoff/fretap.toml`` run named, unless a note says otherwise.
+
+5.1 Emitter strips over their contact rating
+    The 1 um rsil strips have 3 contacts an end, which put Re1 at 0.76 mA and Re2 at 0.64 mA a
+    contact at ff_hot against the rating of 0.3 mA. The strips are now 3 um wide with 8 contacts
+    an end, each keeping its resistance (45.3 and 49.8 ohm, 18.25 and 20.18 um long), and R1 is
+    12 um wide with 35 contacts an end. ``sparam ratings --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+    then gave at most 0.262 mA a contact at ff_hot (R1), with Re2 at 0.241 and Re1 at 0.229 mA.
+
+5.2 Five Re1 strips need five emitters
+    Four 3 um strips leave Re1 at 0.28 mA a contact, short of 10 percent under the rating, so Re1
+    takes five strips. A Q1 of four emitters over five strips would leave Q1r (one emitter on one
+    strip) at another density and another drop than a unit of Q1. Q1 therefore has five
+    emitters, Q1r carries Ic1 / 5 (1.2 mA at tt), M8 falls from 236 to 190 fingers for the
+    smaller replica current and its 16 base currents, and Rb1r takes 15 Rline strips for the
+    drop of 15 emitters' base current on Rline. The tran bench's design ratio for Ic1 is
+    5 x 23.75 / (1 + 16 / 580).
+
+5.3 Replica layout at the new sizes
+    The shorter mirror moved the vb2 column, so the far end of the Rb2r chain missed vb2 and lvs
+    split the net; it now returns to Q2r's collector on Metal2 under the vdd feed. Magic keeps
+    the old name of a renamed cell reserved, so a resistor cell that another block has already
+    generated is taken as a flat copy instead of being renamed. The odd Rb1r chain stands on the
+    base row, so that its free head is the upper one.
+
+5.4 Gain cell at the new sizes
+    The longer strips did not fit beside the transistors, so the cell grew from 88 to 104 um,
+    with the strips in one row on the Cb plate and Q1, R1 and Q2 under the top edge. Q2's
+    emitter plate on Metal3 grew past 10 um and sat 0.28 um from the collector's Metal3, where
+    wide metal needs 0.6 um (M3.f), so the run to the Re2 bar is on Metal4. R1's vdd strap first
+    covered half of its 12 um head, which would have run 4.6 mA along the head's Metal2, so the
+    strap now takes the whole head.
+
+5.5 Contact table lost its error
+    A KLayout script that stops with ``sys.exit("message")`` under ``klayout -r`` exits with 0 and
+    prints nothing, so a GDS without the named resistor cells left no table and no error. The
+    layout scripts now print the message and exit with 1.
+
+5.6 Straps crossed at narrow emitter strips
+    The gain cell placed Re2 at a running pitch after Re1 and the Rt column after Re2. Drawn with
+    0.5 um strips of the same resistance (2.03 and 2.36 um long), the Re2 row's right end and the
+    Rt column moved 37.5 um left while Q2 and the b2 stack stayed, so the b2 strap crossed the e2
+    feed and both Ce1 plates. lvs found b2, e1 and e2 of every cell on vss and the Re2 bar open.
+    Re1 now hangs from the Ce1 plate, which Q1 places, Re2 ends 1.5 um short of an Rt column fixed
+    at x = 90.66 um, and the e2 feed runs down only over the span that Q2 and the Re2 bar share.
+    Ten sets of strip sizes from 0.5 to 3 um wide and 2 to 21 um long, the corners of that range
+    among them, then passed drc and lvs, and the nominal cell's GDS is unchanged (KLayout
+    LayoutDiff of the core).
+
+5.7 Rating currents from a short bench
+    The tran bench takes about 6 minutes at tt, most of it in the 10 GHz tone, and a fault
+    reruns its row at every corner. The settled strip currents therefore come from the bench
+    ``ratings``, the tran bench's power-up without the tone (about 1 minute at tt), which also
+    gives the rail currents and the dissipation of Q1 and Q2.
+
+5.8 vss strap near its rating
+    The whole ground current of the core enters through the strap above the bias's vss pad,
+    14.9 mA/um of its 6 um at ff_hot against 16 mA/um on TopMetal2. The strap is 10 um wide
+    (8.6 mA/um), and layout/contacts.py reads its width under the vss label for the row
+    vss_strap.
+
+5.9 Decoupling leaves the low supply peak
+    With 39.5 pF of MOS decoupling in the core, ``supply --corner tt`` still gave 14.26 dB at
+    76 MHz (14.27 dB before), because 40 pF is 52 ohm there against the bench's 1 ohm source.
+    The gain from vdd to the output fell only above 1 GHz: 10.5, 8.4, 2.1 and -8.1 dB at 1, 3,
+    8 and 16 GHz against 10.8, 10.5, 9.2 and 4.1 dB without it (decoupling worktree runs at tt).
+
+5.10 Eye read low on a cut channel
+    The eye is computed from the Touchstone data up to its top frequency, so a test channel flat
+    to 40 GHz and zero above reads 0.93, and a 7 GHz one-pole channel 6 percent under its exact
+    time-domain eye. Both cases are kept as listed misses. The same channels given up to 500 GHz
+    read 1.00 and the exact eye within 3 percent. The amplifier's S21 is 24 dB down at 40 GHz,
+    and cutting it at 32 GHz moved its eye by 0.001 at tt.
+
+5.11 PRBS7 transient over its time-out
+    The first eye run, 13 pattern periods with a point every 2 ps after power-up, had not finished
+    after signoff's 30 minutes. It now runs 10 periods with a point every 2.5 ps, and its bench
+    in runs/eye.toml allows 120 minutes.
+
+5.12 Ripple seesaw between the slow and fast corners
+    After the redraw the ripple was 1.51 dB at ss_cold and 1.72 dB at ff_hot
+    (``sparam ratings --corner ...``). The slow corners tilt down from 1 GHz and the fast ones
+    rise to a hump at 10 GHz, largely because the rppd terminations move the low-frequency gain
+    by about 0.4 dB each against the band's top. Searches over the line parameters on the
+    extracted core, from a scratch script that edited copies of the bench's run decks (not
+    repeatable from the repository alone), went as follows.
+
+    ========= ================================================= ======== ========= =========
+    Attempt   Free parameters                                   ss_cold  ff_hot    Worst
+    ========= ================================================= ======== ========= =========
+    1         pads and one section coil for both lines          1.60     1.58      1.60
+    2         pads, each line's coil and its end coils          1.43     1.43      1.43
+    3         as 2, sections at least 0.5 nH, mismatch margin   1.27     1.58      1.58
+    4         as 2, sections at least 0.5 nH                    1.43     1.43      1.43
+    ========= ================================================= ======== ========= =========
+
+    Attempt 1 only moved the balance, because any change that lifts one end lowers the other.
+    Freeing the end coils broke the seesaw: the collector line's end coils settled at 0.11 nH,
+    well under half a section, which holds the line's impedance up to the band edge. Attempt 2
+    also shortened the base sections to 0.48 nH (about 190 fF a section), so attempts 3 and 4
+    kept both lines at 0.5 nH or more. Attempt 3 weighted each corner by the spread that
+    mismatch adds there. Attempt 4 was drawn: base sections of 0.507 nH with end coils of 0.240
+    and 0.234 nH, collector sections of 0.506 nH with end coils of 0.112 and 0.118 nH, Lp of
+    0.38 nH and pads of 9.31 and 7.11 um. S22 rose from -22 to -12.8 dB at the fast corners.
+    ``sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` gave 0.55 to 1.44 dB, every corner
+    under 1.5 dB, and the 30 seeds at ss_cold, ss_hot and ff_hot stay under 2 dB
+    (``runs/mismatch_corners.md``).
+

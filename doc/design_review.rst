@@ -7,8 +7,10 @@ Fretap design review
 The plan was reviewed before design work, and a second reading of the plan added one case (R16).
 The first transistor-level circuit was then read and rerun at the five corners (R17 to R21), the
 AC-coupled plan that replaced it was reviewed by hand calculation (R22 to R25), and a trial of that
-plan with ideal replica feeds found two more cases (R26 and R27). Each finding is a concrete failing
-case. The table below gives the case, its severity, the fix taken into the design, and the test or
+plan with ideal replica feeds found two more cases (R26 and R27). The drawn and extracted core was
+then read against the kit's ratings (R28 to R30), and the plan's later steps, a differential
+version and a power-down mode, were reviewed with short runs of scratch copies (R31 to R34). Each
+finding is a concrete failing case. The table below gives the case, its severity, the fix taken into the design, and the test or
 run that covers it. Runs are named as signoff benches (``signoff sim signoff/fretap.toml BENCH``,
 rows of ``signoff/fretap.toml``), pytest files or records in ``runs/``.
 
@@ -209,8 +211,64 @@ The findings and their coverage are listed in the following table.
      - Bench ``tran`` (Ic1, Ic2 and the reference at ff_hot); project rows bias_high and
        q2_vce.
 
+   * - R28
+     - The emitter strips run past their rating of 0.3 mA a contact. The 1 um rsil strips have 3
+       contacts an end, so Re1 carries 0.76 mA and Re2 0.64 mA a contact at ff_hot, and still
+       0.35 mA in Re1 at ss_cold. The replicas' strips run at the same densities, R1 at 0.31 mA
+       a contact, and the core's vss strap at 14.9 of the 16 mA/um that TopMetal2 allows.
+     - Serious
+     - Re1, Re2, Re1r and Re2r from 3 um strips of the same resistance (8 contacts an end), Re1
+       from five strips with Q1 of five emitters so that Q1r stays one unit of Q1, R1 12 um
+       wide (35 contacts an end), and the vss strap 10 um wide. The contact table is read from
+       the drawn GDS at ``make layout``.
+     - Project rows contact_current (at most 0.3 mA) and vss_strap (at most 12.8 mA/um) at
+       every corner, bench ``ratings``; fault ``emitter_strips_narrow``.
+   * - R29
+     - The core holds no vdd decoupling, and R1 returns vdd to x1, so the gain from vdd to the
+       output is +14.3 dB at 70 MHz and +11.0 dB at 1 GHz at tt.
+     - Serious
+     - Four MOS decoupling blocks (39.5 pF) in the core's free area beside the bias, the
+       supply-to-output gain printed at every corner, and the supply ripple that a user can
+       allow given in the datasheet. The peak below 100 MHz is set by the supply's source
+       impedance and stays, so the differential version, where it is common mode, is the cure.
+     - Bench ``supply`` (supply_gain_db at every corner, printed, no row). The differential
+       version's supply row is not built yet.
+   * - R30
+     - S21 at 10 GHz spreads 7.2 dB over PVT, from ss_hot to ff_cold.
+     - Minor
+     - None in the circuit. The datasheet gives the spread and its split by model group, and a
+       link's swing control takes it up.
+     - Row s21 at every corner; ``runs/gain_split.md`` (``make gain-split``, outside CI).
+   * - R31
+     - Two independent halves of a differential version miss 30 dB of mode rejection with the
+       recorded mismatch spread.
+     - Serious
+     - Halves that share one reference and one vb1 and vb2, from two replicas in parallel.
+     - Not built yet: the differential version and its mode-rejection row.
+   * - R32
+     - The supply-to-differential row needs the halves' supply paths within 5.7 percent.
+     - Serious
+     - The shared bias of R31.
+     - Not built yet: the differential version's supply row over mismatch.
+   * - R33
+     - A power-down mode that only pulls pbias up leaves 12 uA in the cells at ff_hot, and a
+       hard clamp on vb1 and vb2 rings the bias tee to 2.93 V of Vce.
+     - Serious
+     - Gate the start-up's pull-up, and clamp vb1 and vb2 only after the pbias ramp.
+     - Not built yet: the power-down mode and its rows.
+   * - R34
+     - R1 10 um wide has about 26 contacts an end at 3 um strips' density, 0.34 mA each at
+       ff_hot, and four 3 um Re1 strips carry 0.28 mA a contact, short of the margin for the
+       replica's thermal error.
+     - Minor
+     - R1 12 um wide and Re1 from five strips (R28).
+     - Project row contact_current: 0.26 mA a contact in R1 and 0.23 mA in Re1 at ff_hot.
+
 3 Checked and not reported
 --------------------------
 
+The review of the drawn core found the eye and the group delay of the signed-off Touchstone files
+sound. Both are now project rows at every corner (eye_32g at least 0.75, group_delay at most
+15 ps, from the sparam bench's post), and a PRBS7 transient at tt is kept in ``runs/eye_tt.md``.
 The small-signal stability of one cell at ff_cold from 5 to 40 GHz was worked by hand and showed no
 fault.

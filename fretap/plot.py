@@ -8,7 +8,7 @@ import os
 
 import numpy as np
 
-from fretap import compression, link, noise
+from fretap import compression, link, noise, supply
 from fretap.figures import FigureError, check_input_file, parse_number, run
 from fretap.sparam import (EDGE_TOLERANCE, MATCH_BAND, STABILITY_BAND, band, db, mu,
                            read_network, rollett_k)
@@ -166,6 +166,15 @@ def group_delay_curves(networks):
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
+def supply_curves(paths):
+    curves = {}
+    for name, path in paths.items():
+        frequency, gain = supply.read_gain(path)
+        supply.peak(frequency, gain)
+        curves[name] = (frequency, db(gain))
+    return curves
+
+
 def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
@@ -344,9 +353,32 @@ def plot_group_delay(curves, path, title, run_text=""):
     _save(plt, figure, path, run_text)
 
 
+def plot_supply(curves, path, title, run_text=""):
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE_IN, dpi=DPI)
+    for index, (name, (frequency, gain_db)) in enumerate(curves.items()):
+        inside = (frequency >= supply.BAND[0] * (1 - EDGE_TOLERANCE)) & \
+                 (frequency <= supply.BAND[1] * (1 + EDGE_TOLERANCE))
+        label = f"{name}, peak {gain_db[inside].max():.1f} dB"
+        axis.semilogx(frequency[inside], gain_db[inside], color=_colour(name, index),
+                      linewidth=0.9, label=label)
+    axis.set_xlim(supply.BAND[0], supply.BAND[1])
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("vdd ripple to output (dB)")
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="lower left", fontsize=7)
+    _save(plt, figure, path, run_text)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+def _supply(arguments):
+    plot_supply(supply_curves(labelled_paths(arguments.files)), arguments.output,
+                arguments.title, arguments.run)
+
+
 def _sparam(arguments):
     network = read_network(arguments.file)
     if not np.all(network.f > 0):
@@ -457,6 +489,11 @@ def main(argv=None):
     sub = command("group-delay", _group_delay, "Group delay of S21 from 1 to 16 GHz of several "
                   ".s2p files.", "Fretap group delay")
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its .s2p file")
+    sub.add_argument("--output", required=True, help="PNG file to write")
+
+    sub = command("supply", _supply, "Gain from a vdd ripple to the output from 10 MHz to 16 GHz "
+                  "of several wrdata files of the supply bench.", "Fretap supply to output")
+    sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its supply.txt")
     sub.add_argument("--output", required=True, help="PNG file to write")
 
     arguments = parser.parse_args(argv)

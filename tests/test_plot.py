@@ -286,3 +286,33 @@ def test_bad_group_delay_inputs_fail(tmp_path, case):
     files = [f"tt={CASES / 'link_lowpass.s2p'}", f"ss_hot={CASES / case}"]
     assert plot.run("test", plot.main, ["group-delay", *files, "--output", str(output)]) == 1
     assert not output.exists()
+
+
+# ------------------------------------------------------------------------------
+# Supply to output
+# ------------------------------------------------------------------------------
+def write_supply(path, gain):
+    frequency = np.logspace(7, np.log10(16e9), 60)
+    path.write_text("".join(f"{f:.8e} {gain:.8e} 0.0\n" for f in frequency))
+    return path
+
+
+def test_supply_curves_and_plot(tmp_path):
+    low = write_supply(tmp_path / "low.txt", 0.5)
+    high = write_supply(tmp_path / "high.txt", 4.0)
+    curves = plot.supply_curves({"ss_cold": str(low), "ff_hot": str(high)})
+    assert list(curves) == ["ss_cold", "ff_hot"]
+    assert np.allclose(curves["ss_cold"][1], -6.0206, atol=1e-3)
+    assert np.allclose(curves["ff_hot"][1], 12.0412, atol=1e-3)
+    output = tmp_path / "supply.png"
+    assert plot.run("test", plot.main, ["supply", f"tt={low}", "--output", str(output)]) == 0
+    assert output.stat().st_size > 0
+
+
+def test_bad_supply_record_fails(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("1e8 1.0 0.0\n1e9 1.0 0.0\n")
+    output = tmp_path / "supply.png"
+    assert plot.run("test", plot.main, ["supply", f"tt={short}", "--output", str(output)]) == 1
+    assert plot.run("test", plot.main, ["supply", f"tt={tmp_path / 'none.txt'}",
+                                        "--output", str(output)]) == 1
