@@ -161,7 +161,7 @@ model-check: venv
 # Corner crossings, outside CI
 # ------------------------------------------------------------------------------
 CROSSINGS        := ss_cold_bcs ff_hot_low tt_wcs tt_bcs
-CROSSING_BENCHES := cell_y startup coil_q sparam tran
+CROSSING_BENCHES := cell_y startup coil_q sparam tran ratings
 
 # One signoff sim a crossing, because a row that fails at one crossing of a run
 # loses its values at all of them. sim exits 1 on a miss, which the page
