@@ -15,30 +15,21 @@ array set decap_size {
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc decap_um {value} {
-    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
-}
-
-proc decap_paint {layers x1 y1 x2 y2} {
-    box [decap_um $x1] [decap_um $y1] [decap_um $x2] [decap_um $y2]
-    foreach layer $layers {
-        paint $layer
-    }
-}
+# Grid rounding and painting are bias.tcl's, which is sourced first
 
 # Metals from level from to level to over one box, with every via between
 proc decap_stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level <= $to} {incr level} {
-        decap_paint metal$level $x1 $y1 $x2 $y2
+        bias_paint metal$level $x1 $y1 $x2 $y2
         if {$level < $to} {
-            decap_paint via$level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] \
+            bias_paint via$level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] \
                 [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
         }
     }
 }
 
 proc decap_port {name layer x1 y1 x2 y2} {
-    box [decap_um $x1] [decap_um $y1] [decap_um $x2] [decap_um $y2]
+    box [bias_um $x1] [bias_um $y1] [bias_um $x2] [bias_um $y2]
     label $name FreeSans 0.4um 0 0 0 c $layer
     port make
 }
@@ -80,7 +71,7 @@ proc decap_draw {name width height} {
     load $name
 
     # Generated cells have their origin at their centre
-    getcell $device child 0 0 parent [decap_um [expr {$width / 2.0}]] [decap_um [expr {$height / 2.0}]]
+    getcell $device child 0 0 parent [bias_um [expr {$width / 2.0}]] [bias_um [expr {$height / 2.0}]]
 
     # --------------------------------------------------------------------------
     # vdd bars on the gate contacts
@@ -89,10 +80,10 @@ proc decap_draw {name width height} {
     # strips by 0.185 um (M1.b)
     set bottom_bar [expr {$y0 - 0.115}]
     set top_bar    [expr {$y1 + 0.115}]
-    decap_paint metal1 $x0 0.1 $x1 $bottom_bar
-    decap_paint metal1 $x0 $top_bar $x1 [expr {$height - 0.1}]
-    decap_paint via1 [expr {$x0 + 0.05}] 0.15 [expr {$x1 - 0.05}] [expr {$bottom_bar - 0.05}]
-    decap_paint via1 [expr {$x0 + 0.05}] [expr {$top_bar + 0.05}] [expr {$x1 - 0.05}] [expr {$height - 0.15}]
+    bias_paint metal1 $x0 0.1 $x1 $bottom_bar
+    bias_paint metal1 $x0 $top_bar $x1 [expr {$height - 0.1}]
+    bias_paint via1 [expr {$x0 + 0.05}] 0.15 [expr {$x1 - 0.05}] [expr {$bottom_bar - 0.05}]
+    bias_paint via1 [expr {$x0 + 0.05}] [expr {$top_bar + 0.05}] [expr {$x1 - 0.05}] [expr {$height - 0.15}]
     decap_stack 2 5 0 0 $width $bottom_bar
     decap_stack 2 5 0 $top_bar $width $height
 
@@ -106,17 +97,17 @@ proc decap_draw {name width height} {
     decap_stack 2 5 {*}$decap_plate
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + 0.15 + $i * $pitch}]
-        decap_paint via1 [expr {$x - 0.1}] [expr {$plate_bottom + 0.06}] \
+        bias_paint via1 [expr {$x - 0.1}] [expr {$plate_bottom + 0.06}] \
             [expr {$x + 0.1}] [expr {$plate_top - 0.06}]
     }
 
     # Substrate ties either side of the active
     foreach left [list $tie_left [expr {$x1 + $tie_gap}]] {
         set right [expr {$left + $tie_w}]
-        decap_paint ptap $left $y0 $right $y1
-        decap_paint ptapc [expr {$left + 0.1}] [expr {$y0 + 0.1}] [expr {$right - 0.1}] [expr {$y1 - 0.1}]
-        decap_paint metal1 $left $y0 $right $y1
-        decap_paint via1 [expr {$left + 0.05}] [expr {$plate_bottom + 0.06}] \
+        bias_paint ptap $left $y0 $right $y1
+        bias_paint ptapc [expr {$left + 0.1}] [expr {$y0 + 0.1}] [expr {$right - 0.1}] [expr {$y1 - 0.1}]
+        bias_paint metal1 $left $y0 $right $y1
+        bias_paint via1 [expr {$left + 0.05}] [expr {$plate_bottom + 0.06}] \
             [expr {$right - 0.05}] [expr {$plate_top - 0.06}]
     }
 
