@@ -23,8 +23,8 @@ Bench cell_y gave these values.
 
 | Row | Unit | Limit | ss_cold_bcs | ff_hot_low | tt_wcs | tt_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| tap_conductance | mS | at least -0.5 | -0.010174 | -0.016288 | -0.0036526 | -0.018986 | met |
-| cell_flatness | dB | at most 1 | 0.30076 | 0.1333 | 0.50269 | 0.18981 | met |
+| tap_conductance | mS | at least -0.5 | -0.011491 | -0.017776 | -0.0027362 | -0.020565 | met |
+| cell_flatness | dB | at most 1 | 0.27024 | 0.15599 | 0.63889 | 0.16032 | met |
 
 ### 2.2 Bench startup
 
@@ -32,9 +32,9 @@ Bench startup gave these values.
 
 | Row | Unit | Limit | ss_cold_bcs | ff_hot_low | tt_wcs | tt_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| settled_high | % | at most 15 | 3.3505 | -0.051979 | 0.98422 | 2.2227 | met |
-| settled_low | % | at least -15 | -5.895 | -1.5183 | -1.3443 | -0.16537 | met |
-| startup_peak |  | at most 1.5 | 1.0028 | 1.0041 | 1.0008 | 1.0028 | met |
+| settled_high | % | at most 15 | 1.7063 | -1.2324 | 0.98077 | 0.69274 | met |
+| settled_low | % | at least -15 | -5.7703 | -1.727 | -1.7499 | -0.0066989 | met |
+| startup_peak |  | at most 1.5 | 1.0028 | 1.0048 | 1.001 | 1.0026 | met |
 | startup |  | 0.95 to 1.05 | 1 | 1 | 1 | 1 | met |
 
 ### 2.3 Bench coil_q
@@ -51,11 +51,11 @@ Bench sparam judges fretap_core and termination, and gave these values.
 
 | Row | Unit | Limit | ss_cold_bcs | ff_hot_low | tt_wcs | tt_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| s21 | dB | at least 11 | 17.604 | 19.879 | 17.324 | 19.22 | met |
-| ripple | dB | at most 2 | 1.3093 | 1.6906 | 1.1678 | 1.4667 | met |
-| s11 | dB | at most -7 | -16.291 | -16.355 | -17.941 | -16.322 | met |
-| s22 | dB | at most -7 | -22.142 | -22.451 | -23.139 | -22.231 | met |
-| mu |  | at least 1 | 1.7602 | 1.711 | 1.9839 | 1.7375 | met |
+| s21 | dB | at least 11 | 18.219 | 20.291 | 17.89 | 19.736 | met |
+| ripple | dB | at most 2 | 0.91124 | 1.3725 | 0.91199 | 1.0843 | met |
+| s11 | dB | at most -7 | -15.915 | -16.018 | -18.233 | -15.967 | met |
+| s22 | dB | at most -7 | -13.158 | -12.801 | -14.2 | -12.977 | met |
+| mu |  | at least 1 | 1.7488 | 1.6985 | 2.2366 | 1.7257 | met |
 
 ### 2.5 Bench tran
 
@@ -63,13 +63,22 @@ Bench tran gave these values.
 
 | Row | Unit | Limit | ss_cold_bcs | ff_hot_low | tt_wcs | tt_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| bias_high | % | at most 15 | -5.7909 | -1.3299 | 1.0837 | -0.013869 | met |
-| bias_low | % | at least -15 | -9.7632 | -8.1463 | -2.9928 | -4.864 | met |
-| power | mW | at most 90 | (60.465) | (92.811) | 59.309 | 78.702 | met |
-| main_tt | dB | at least 11 | (17.531) | (19.807) | 17.253 | 19.159 | met |
-| main | dB | at least 11 | 17.531 | 19.807 | 17.253 | 19.159 | met |
+| bias_high | % | at most 15 | -5.6731 | -1.0815 | 1.0717 | 0.1343 | met |
+| bias_low | % | at least -15 | -8.269 | -6.2183 | -2.3997 | -3.9097 | met |
+| power | mW | at most 90 | (60.556) | (93.163) | 59.147 | 78.665 | met |
+| main_tt | dB | at least 11 | (18.136) | (20.22) | 17.809 | 19.666 | met |
+| main | dB | at least 11 | 18.136 | 20.22 | 17.809 | 19.666 | met |
 
 A value in parentheses, or n/a, stands at a crossing that the row does not name, and is not judged.
+
+### 2.6 Bench ratings
+
+Bench ratings gave these values.
+
+| Row | Unit | Limit | ss_cold_bcs | ff_hot_low | tt_wcs | tt_bcs | Status |
+|---|---|---|---|---|---|---|---|
+| contact_current | mA | at most 0.3 | 0.15922 | 0.24175 | 0.14711 | 0.19514 | met |
+| vss_strap | mA/um | at most 12.8 | 5.3369 | 8.2316 | 4.9494 | 6.5917 | met |
 
 These rows are not run at the crossings: p1db_transistors (compression), q2_vce (compression), bvcer (bvcer), s11_mismatch (sparam, mismatch), s22_mismatch (sparam, mismatch), nf (noise), s21_mismatch (sparam, mismatch), ripple_mismatch (sparam, mismatch), p1db (model), oip3 (model), model_s21 (model).
 
