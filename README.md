@@ -11,11 +11,11 @@ local bypass. A constant-gm reference feeds two diode-connected replicas, Q1r an
 the bases of both stages, so the reference sets both currents and the supply sets neither.
 
 ```
- in -|DC block|-+-- Lb/2 --+-- Lb --+-- Lb --+-- Lb/2 --+-- termination (50 ohm rppd + 20 pF)
-               b1_1       b1_2     b1_3                 +-- vline (DC of the base line)
-              [cell 1]   [cell 2] [cell 3]     cell: b1 - Q1 - x1 - Lp - l2 - Cc - b2 - Q2 - c2
-               c2_1       c2_2     c2_3              R1 from vdd to x1, Rt from b2 to a bypass fed by vb2
- termination -+-- Lc/2 --+-- Lc --+-- Lc --+-- Lc/2 -- out (bias tee: DC from vdd, 50 ohm load)
+ in -|DC block|-+-- Lb_in --+-- Lb --+-- Lb --+-- Lb_end --+-- termination (50 ohm rppd + 20 pF)
+               b1_1        b1_2     b1_3                   +-- vline (DC of the base line)
+              [cell 1]    [cell 2] [cell 3]     cell: b1 - Q1 - x1 - Lp - l2 - Cc - b2 - Q2 - c2
+               c2_1        c2_2     c2_3              R1 from vdd to x1, Rt from b2 to a bypass fed by vb2
+ termination -+-- Lc_end --+-- Lc --+-- Lc --+-- Lc_out -- out (bias tee: DC from vdd, 50 ohm load)
  bias: constant-gm reference -+- replica diode Q2r - vb2 - Riso and Rt of each cell - b2
                               +- replica diode Q1r - vb1 - Rline - vline - base line - b1
 ```
@@ -99,6 +99,8 @@ list in `signoff/pending`, which CI prints.
 | `make plots` | draws the datasheet's plots from the records of `signoff run signoff/fretap.toml`, and `doc/layout.png` |
 | `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the values of the same run |
 | `make model-check` | compares the model's S21, NF and P1dB with the transistor benches of the same run at the five corners and writes `runs/model_check.md` |
+| `make eye` | runs a PRBS7 transient of the amplifier at tt beside the linear eye and writes `runs/eye_tt.md` and `doc/eye_tran_tt.png` (outside CI, about an hour) |
+| `make gain-split` | runs the sparam bench at ss_hot and ff_cold with one model group at a time set to typical and writes `runs/gain_split.md` (outside CI) |
 
 `.ci/run` does the set-up, the tests and both sign-off runs from a clean clone.
 
@@ -110,6 +112,7 @@ The design is split into the following blocks.
 |---|---|---|
 | `gain_cell` | `cells/gain_cell.sch` | b1 x1 l2 c2 vb2 vdd vss |
 | `bias` | `cells/bias.sch` | vb1 vb2 vline vdd vss |
+| `decap` | `cells/decap.sch`, drawn by `layout/decap.tcl` | vdd vss |
 | `coil` | `cells/coil.sch` | a b (parameter l) |
 | `termination` | `cells/termination.sch` | line vss |
 | `fretap_core` | `spice/fretap_core.spice`, drawn by `layout/fretap_core.tcl` | b1_1..3 x1_1..3 l2_1..3 c2_1..3 vline vdd vss |
@@ -125,7 +128,7 @@ corner. Figures come from the decks or from the `fretap` Python package.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sparam` | .sp 0.1 to 40 GHz with a bias tee | s21_10g_db, ripple_db, s11_max_db, s22_max_db, mu_min |
+| `sparam` | .sp 0.1 to 40 GHz with a bias tee | s21_10g_db, ripple_db, s11_max_db, s22_max_db, mu_min, eye_32g (32 Gb/s PRBS7 eye from S21, `fretap/link.py`), group_delay_ps |
 | `noise` | .noise from 1 to 16 GHz, noiseless 50 ohm source and load | nf_8g_db, rn_ohm |
 | `tran` | power-up from a 1 us ramp, then -20 dBm at 10 GHz | idle_power_mw, gain_10g_db, iref_ua, Ic1 and Ic2 of each cell, bias_error_high_pct and bias_error_low_pct |
 | `startup` | 100 us and fast supply ramps | on_ratio, peak_ratio, settled_error_high_pct and settled_error_low_pct (vb1, vb2, Ic2) |
@@ -133,6 +136,8 @@ corner. Figures come from the decks or from the `fretap` Python package.
 | `bvcer` | one cell, Q2's collector ramped on its own base network | bvcer_v, ib_reverse_v |
 | `cell_y` | .sp of one cell (schematic) with its peaking coil, bench bias | cin_8g_ff, cout_8g_ff, gout_min_ms, y21_flatness_db, pads |
 | `coil_q` | .op and .ac of one line coil | coil_rdc_ohm, coil_q_10g |
+| `ratings` | the tran bench's power-up without the tone, settled strip, rail and transistor loads, with the contact counts and strap widths that `layout/contacts.py` reads from the drawn GDS | contact_current_ma and one figure a strip group, vss_strap_ma_um, vdd_strap_ma_um, current an emitter and junction temperature of Q1 and Q2 |
+| `supply` | .ac of vdd through 1 ohm from a ripple source, 10 MHz to 16 GHz, bias tee from a clean supply | supply_gain_db and its frequency |
 | `model` | command bench `python -m fretap.model`: block runs on the extracted core composed with scikit-rf, cells in place for large signal, the whole amplifier at 10 GHz for comparison | gt_8g_db, ga_8g_db, gp_8g_db, k_min, mu_min, s21_error_db, nf_8g_db_model, p1db_8g_dbm, oip3_8g_dbm, Q2's peak Vce, base current and internal Vbc at the 1 dB point |
 
 ## 5 Layout
