@@ -12,10 +12,7 @@ xcell3 b1_3 x1_3 l2_3 c2_3 vb2 vdd vss gain_cell
 * Bias
 xbias vb1 vb2 vline vdd vss bias
 
-* Decoupling, two blocks either side of the bias
-xdecap1 vdd vss decap
-xdecap2 vdd vss decap
-xdecap3 vdd vss decap
-xdecap4 vdd vss decap
+* Damped decoupling below the cells
+xdecap vdd vss decap
 
 .ends fretap_core
