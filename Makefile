@@ -6,7 +6,7 @@ PYTHON  ?= /usr/bin/python3
 VENV    := build/venv
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES  := gain_cell bias decap coil termination
-BENCHES := sparam noise tran startup compression cell_y bvcer coil_q ratings supply
+BENCHES := sparam sparam_package noise tran startup compression cell_y bvcer coil_q ratings supply leakage
 NETLISTS = $(LEAVES:%=build/netlist/%.spice) build/netlist/fretap_core.spice \
            build/netlist/passives.spice
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -15,7 +15,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl layout/decap.tcl
 
-.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye clean
+.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye package clean
 
 all: netlist venv layout
 
@@ -214,6 +214,25 @@ gain-split: netlist venv layout
 	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
 	$(VENV)/bin/python -m fretap.split build/gain_split/run/spec/values.csv \
 	    $(SPLIT_ENDS:%=--end %) --output runs/gain_split.md
+
+# ------------------------------------------------------------------------------
+# Common ground inductance in the package network, outside CI
+# ------------------------------------------------------------------------------
+# The bench is the package deck with its 10 pH made the parameter lground. An
+# inductor of 0.001 pH stands for none, because ngspice takes no zero inductor.
+PACKAGE_GROUND := 0.001p,5p,10p,15p,20p,25p,30p,40p,50p,70p,100p
+
+package: netlist venv layout
+	@mkdir -p build/package
+	sed 's/^lgnd  vssdie 0 10p$$/lgnd  vssdie 0 {lground}/' benches/sparam_package.sp \
+	    > build/package/sparam_ground.sp
+	@grep -q '{lground}' build/package/sparam_ground.sp || \
+	    { echo "package: no lgnd line in benches/sparam_package.sp"; exit 1; }
+	signoff sim runs/package.toml sparam_ground --corner tt,ff_hot --at lground=$(PACKAGE_GROUND) \
+	    --samples 0 -j 6 --out build/package/run | tee build/package/sim.txt; \
+	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
+	$(VENV)/bin/python -m fretap.package build/package/run/spec/values.csv \
+	    --command "make package" --output runs/package.md
 
 signoff: netlist venv layout
 	for config in signoff/*.toml; do \

@@ -142,6 +142,11 @@ let pq2_1 = ic2_1 * (c2_1_v - e2_1_v) + ib2_1 * (b2_1_v - e2_1_v)
 let pq2_2 = ic2_2 * (c2_2_v - e2_2_v) + ib2_2 * (b2_2_v - e2_2_v)
 let pq2_3 = ic2_3 * (c2_3_v - e2_3_v) + ib2_3 * (b2_3_v - e2_3_v)
 
+* Replicas are diodes, collector on vb1 or vb2; the emitter current times Vce
+* overstates their dissipation by the base current's share, a few percent
+let pq1r = ire1r * (vb1_v - e1r_v)
+let pq2r = ire2r * (vb2_v - e2r_v)
+
 echo "strip r1 1 $&ir1_1"          > loads.txt
 echo "strip r1 2 $&ir1_2"         >> loads.txt
 echo "strip r1 3 $&ir1_3"         >> loads.txt
@@ -175,6 +180,8 @@ echo "power q1 3 $&pq1_3"         >> loads.txt
 echo "power q2 1 $&pq2_1"         >> loads.txt
 echo "power q2 2 $&pq2_2"         >> loads.txt
 echo "power q2 3 $&pq2_3"         >> loads.txt
+echo "power q1r 0 $&pq1r"         >> loads.txt
+echo "power q2r 0 $&pq2r"         >> loads.txt
 echo "rail vdd 0 $&vdd_a"         >> loads.txt
 echo "rail vss 0 $&vss_a"         >> loads.txt
 .endc
