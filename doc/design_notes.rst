@@ -421,3 +421,89 @@ core in the ``signoff sim signoff/fretap.toml`` run named, unless a note says ot
     under 1.5 dB, and the 30 seeds at ss_cold, ss_hot and ff_hot stay under 2 dB
     (``runs/mismatch_corners.md``).
 
+
+6 Package network and damped decoupling
+---------------------------------------
+
+The failures below were met while sizing the decoupling for a supply of 0.1 ohm and 1 nH and a
+common ground of 10 pH. Unless a note names a signoff run, the figures come from scratch decks
+that edited copies of the sign-off run decks of the rated core's extraction, with its four decap
+leaves taken out and the candidate decoupling added at the core's vdd (not repeatable from the
+repository alone).
+
+6.1 Decoupling resonant with the bond wire
+    The 39.5 pF of thin-oxide decap and the 1 nH of supply resonate at 763 MHz, inside the band,
+    and the core's vdd rose 18 dB over the board's ripple at tt. A series resistance near the
+    square root of L over C damps the tank, but it also sits in R1's AC ground across the band.
+    The three cells' R1 currents flow through it nearly in phase at 1 GHz, which lifts the low
+    end of S21 by about 3R over R1 and tilts the slow corners further down. The capacitance was
+    therefore made large enough that the damping resistance can stay small: 200 pF behind
+    2.5 ohm moves the tank to about 270 MHz, below the band, with the die's vdd at most 2.7 dB
+    over the board's ripple.
+
+    ============= ======= ============================= =============================
+    Decoupling    R (ohm) Die vdd over board, peak (dB)  Package ripple, ss_cold (dB)
+    ============= ======= ============================= =============================
+    40 pF         0.3     15.2 (tt)                      not run
+    80 pF         3       4.0                            2.14
+    200 pF        1.5     4.9                            2.03
+    200 pF        2.5     2.7                            2.23
+    300 pF        1.5     3.8                            2.01
+    300 pF        5       0.7                            2.53
+    ============= ======= ============================= =============================
+
+6.2 Thin oxide leaks the power-down budget
+    One thin-oxide leaf of 173.5 by 4.5 um leaks 2.40 uA at ff_hot and 1.26 V (``signoff sim
+    signoff/fretap.toml leakage --corner ff_hot`` on the old leaf), four of them 9.6 uA. The
+    decoupling is now one sg13_hv_nmos of 288 fingers of 80 by 2 um, about 200 pF at 4.35 fF/um2
+    (an AC run of one device at ss_cold, tt and ff_hot). Its gate current is below the solver's
+    noise, a few times 1e-18 A, with either sign, so the leakage bench prints its magnitude.
+
+6.3 Ripple in the package network at ss_cold
+    With the damped decoupling the package ripple at ss_cold read 2.30 dB with the pads of 9.31
+    and 7.11 um (ideal vdd: 1.1 dB), while the fast corners read 1.42 to 1.69 dB. A sweep of each
+    line parameter by about 15 percent showed the base pads as the strongest lever: 8.5 um gave
+    2.00 dB at ss_cold and 1.63 dB at ff_hot. Base pads of 8.3 um and collector pads of 6.8 um
+    gave 1.83, 1.10, 1.59, 1.74 and 1.14 dB at ss_cold, ss_hot, ff_cold, ff_hot and tt in the
+    package network, and 1.07 to 1.70 dB with the ideal supply, so both sets of rows keep some
+    margin.
+
+6.4 Supply peak over its 10 MHz value
+    The project row supply_peak holds the largest gain from the board's ripple to the output
+    over its value at 10 MHz to 3 dB. The IP's own gain from vdd already rises 5.7 dB from
+    10 MHz to 58 MHz with the bench's 1 ohm source at tt, before any tank, because x1 follows
+    vdd and Cc couples it into b2 through a high-pass whose corner lies near 50 MHz, while the
+    collector line's 20 pF termination still opens below 160 MHz. Three attempts are recorded.
+
+    ======= ============================================== ======================= =========
+    Attempt Change                                          supply_peak (dB)        Where
+    ======= ============================================== ======================= =========
+    1       200 pF, 2.5 ohm                                 5.47 to 7.22            55 to 87 MHz
+    2       200 pF, 3 ohm (strips of 1.8 um)                5.47 to 7.20            53 to 87 MHz
+    3       240 pF, 2 ohm with 10 pF more at each Rt bypass 5.48 (ss_cold), 5.51 tt 277 MHz
+    ======= ============================================== ======================= =========
+
+    Attempt 3 removed the 58 MHz hump from the 1 ohm response (3.05 dB over 10 MHz at tt), but
+    the tank's 2 to 3 dB then lands on a gain that is already 2 to 3 dB over its 10 MHz value.
+    The row stays open with its best figure. The tank itself is held by the project row
+    supply_tank, the die's vdd over the board's ripple, at most 3 dB.
+
+6.5 Gate resistance of the thick-oxide model
+    The kit's sg13_hv_nmos card adds a fixed gate resistance of about 35 ohm to each instance,
+    whatever its width or finger count. The schematic's one instance of 288 fingers therefore
+    simulates with 35 ohm in series, while the extraction gives one device a finger and 0.12 ohm
+    in all. The S-parameter and supply figures are taken on the extraction. The channel itself
+    adds little at 2 um gates: rfmode=1, which switches on the model's non-quasi-static channel,
+    moved the die's vdd peak from 2.69 to 2.49 dB at ss_cold and the package ripple by 0.01 dB.
+
+6.6 A die ground named gnd
+    The first package bench joined the die's vss to the ports' ground through an inductor on a
+    net named gnd. ngspice takes gnd as node 0, so the inductor was shorted, the operating point
+    failed on a singular matrix, and the sweep of its inductance changed nothing. The net is now
+    vssdie.
+
+6.7 Bias tee below the supply bench's 10 MHz
+    With the sparam bench's tee of 100 nH and 100 pF, the output at 10 MHz is shunted by 6.3 ohm
+    to the clean supply, so the gain from vdd read -21.6 dB there and any peak over the 10 MHz
+    value would be the tee's. The supply bench's tees are 10 uH and 10 nF, whose corners lie
+    below 1 MHz.
