@@ -475,13 +475,16 @@ repository alone).
     vdd and Cc couples it into b2 through a high-pass whose corner lies near 50 MHz, while the
     collector line's 20 pF termination still opens below 160 MHz. Three attempts are recorded.
 
-    ======= ============================================== ======================= =========
-    Attempt Change                                          supply_peak (dB)        Where
-    ======= ============================================== ======================= =========
-    1       200 pF, 2.5 ohm                                 5.47 to 7.22            55 to 87 MHz
-    2       200 pF, 3 ohm (strips of 1.8 um)                5.47 to 7.20            53 to 87 MHz
-    3       240 pF, 2 ohm with 10 pF more at each Rt bypass 5.48 (ss_cold), 5.51 tt 277 MHz
-    ======= ============================================== ======================= =========
+    ======= ================================================= ============= ==============
+    Attempt Change                                            Worst (dB)    Where
+    ======= ================================================= ============= ==============
+    1       200 pF behind 2.5 ohm                             7.22          87 MHz ff_cold
+    2       200 pF behind 3 ohm (strips of 1.8 um)            7.20          87 MHz ff_cold
+    3       240 pF behind 2 ohm, 10 pF more at each Rt bypass 5.51          277 MHz tt
+    ======= ================================================= ============= ==============
+
+    Attempts 1 and 2 were run at the five corners (5.47 dB at ss_cold is the least), attempt 3
+    at tt and ss_cold only.
 
     Attempt 3 removed the 58 MHz hump from the 1 ohm response (3.05 dB over 10 MHz at tt), but
     the tank's 2 to 3 dB then lands on a gain that is already 2 to 3 dB over its 10 MHz value.
