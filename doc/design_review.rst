@@ -9,7 +9,9 @@ The first transistor-level circuit was then read and rerun at the five corners (
 AC-coupled plan that replaced it was reviewed by hand calculation (R22 to R25), and a trial of that
 plan with ideal replica feeds found two more cases (R26 and R27). The drawn and extracted core was
 then read against the kit's ratings (R28 to R30), and the plan's later steps, a differential
-version and a power-down mode, were reviewed with short runs of scratch copies (R31 to R34). Each
+version and a power-down mode, were reviewed with short runs of scratch copies (R31 to R34). A
+fourth round read the rated core in a package network of 0.1 ohm and 1 nH of supply and a common
+ground inductance (R35 to R40, R46 and R47), and the plan for drawn coils by hand (R41 to R45). Each
 finding is a concrete failing case. The table below gives the case, its severity, the fix taken into the design, and the test or
 run that covers it. Runs are named as signoff benches (``signoff sim signoff/fretap.toml BENCH``,
 rows of ``signoff/fretap.toml``), pytest files or records in ``runs/``.
@@ -263,6 +265,85 @@ The findings and their coverage are listed in the following table.
      - Minor
      - R1 12 um wide and Re1 from five strips (R28).
      - Project row contact_current: 0.26 mA a contact in R1 and 0.23 mA in Re1 at ff_hot.
+
+   * - R35
+     - With 0.1 ohm and 1 nH of supply, the 40 pF of decap resonates at 763 MHz and the gain from
+       the board to the output peaks at +29.1 dB at tt (+14.3 dB with the bench's 1 ohm).
+     - Serious
+     - One thick-oxide MOS of 200 pF behind a 2.5 ohm rppd damping resistor, which moves the
+       tank to about 270 MHz with a Q near 1. The peak of the gain over its 10 MHz value stays
+       over 3 dB, because the IP's own supply gain rises 5.7 dB from 10 to 58 MHz (design notes
+       6.4).
+     - Bench ``supply`` with both sources. Project rows supply_tank (the die's vdd over the
+       board's ripple, at most 3 dB) and supply_peak (open, in ``signoff/pending``) at every
+       corner; fault ``decap_undamped``.
+   * - R36
+     - Four thin-oxide decap leaves leak 9.6 uA at ff_hot and 1.26 V, the whole power-down budget.
+     - Serious
+     - The decoupling is thick oxide (sg13_hv_nmos), whose gate current is below a femtoamp.
+     - Project row decap_leakage at ff_hot (bench ``leakage``, at most 1 uA).
+   * - R37
+     - The decap netlisted with rfmode=0 shows 0.017 ohm of series resistance, so the supply
+       curves lacked the channel.
+     - Serious
+     - The damping comes from a drawn rppd of 2.5 ohm, which extraction keeps. Gates of 2 um keep
+       the channel small, and rfmode=1 moved the die's vdd peak by 0.2 dB (design notes 6.5).
+     - Benches ``supply`` and ``sparam_package`` on the extracted core.
+   * - R38
+     - The datasheet's open items gave figures that no current run made.
+     - Serious
+     - The datasheet, its characteristics table and plots are regenerated from one sign-off run.
+     - ``doc/datasheet.rst``, ``make characteristics`` and ``make plots``.
+   * - R39
+     - The eye was read over the measured step at the sampling instant (0.920 at tt), not the
+       ideal one.
+     - Minor
+     - eye_32g is read over the input step times the mean of \|S21\| from 1 to 16 GHz.
+     - Row eye_32g at every corner; ``tests/test_link.py``.
+   * - R40
+     - The contact row held 0.3 mA, with no margin for the replica's thermal error, and Q2's
+       junction reached 116.6 C at ff_hot with no row.
+     - Minor
+     - Row limit of 0.27 mA, and a junction row for Q1, Q2 and the replicas at 125 C.
+     - Project rows contact_current and junction_temp at every corner, bench ``ratings``.
+   * - R41
+     - The drawn coils' leads add 0.05 to 0.12 nH to each section.
+     - Serious
+     - Floorplan first, and size each coil with its leads.
+     - Not built yet: the drawn coils.
+   * - R42
+     - The PCell has no half turns, and some planned coils miss their inductance or Q.
+     - Serious
+     - Two turns near the least diameter for Lp, wider traces for the end coils.
+     - Not built yet: the drawn coils.
+   * - R43
+     - Field-solver ports that return to a floating bar read a fifth of the shunt capacitance.
+     - Serious
+     - Via ports from a substrate ring, de-embedded, and a fit that holds the end capacitance.
+     - Not built yet: the drawn coils.
+   * - R44
+     - Two pad sets would make two designs.
+     - Serious
+     - The coils' end capacitance and resistance go into the lumped coil, with one pad set.
+     - Not built yet: the drawn coils.
+   * - R45
+     - A fitted coil model cannot pass lvs as the extracted view.
+     - Serious
+     - The kit's inductor symbol in schematic and extraction, fitted circuits in an include.
+     - Not built yet: the drawn coils.
+   * - R46
+     - Every sparam bench feeds vdd from an ideal source, so R1's AC ground is never judged:
+       through 0.1 ohm and 1 nH the ripple at ss_cold is 2.09 dB.
+     - Serious
+     - Bench ``sparam_package`` with the package network, and decoupling sized for it, with the
+       line pads retrimmed (design notes 6.3).
+     - Project rows ripple_package, s11_package, s22_package and mu_package at every corner.
+   * - R47
+     - The die's ground inductance is common feedback: 50 pH takes mu to 0.14 near 28 GHz at tt.
+     - Serious
+     - The package network states 10 pH of common ground, and the largest inductance that keeps
+       mu above 1 and the ripple within 2 dB is recorded.
+     - Rows mu_package and ripple_package; ``runs/package.md`` (``make package``, outside CI).
 
 3 Checked and not reported
 --------------------------
