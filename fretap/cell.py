@@ -7,8 +7,9 @@ import os
 
 import numpy as np
 
+from fretap.band import band, covers, s_at
 from fretap.figures import FigureError, emit, run
-from fretap.sparam import band, covers, read_network, s_at
+from fretap.sparam import read_network
 
 # Figure frequencies
 MID_BAND        = 8e9

@@ -7,8 +7,8 @@ import warnings
 
 import numpy as np
 
+from fretap.band import EDGE_TOLERANCE, MATCH_BAND, band, covers, db
 from fretap.figures import FigureError, emit, frequency_tag, run
-from fretap.sparam import EDGE_TOLERANCE, MATCH_BAND, band, covers, db
 from fretap.wrdata import read_vectors
 
 # PRBS7, x^7 + x^6 + 1

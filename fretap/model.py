@@ -8,11 +8,12 @@ import os
 import numpy as np
 
 from fretap import blocks, noise
+from fretap.band import db
 from fretap.compression import (dbm, extreme, least_level_mean, output_p1db,
                                 p1db_level)
 from fretap.figures import FigureError, emit, run
 from fretap.noise import BOLTZMANN, T_STANDARD
-from fretap.sparam import (STABILITY_BAND, available_gain, db, mu, operating_gain, rollett_k,
+from fretap.sparam import (STABILITY_BAND, available_gain, mu, operating_gain, rollett_k,
                            transducer_gain)
 from fretap.tone import phasor
 from fretap.wrdata import read_vectors, require_increasing

@@ -7,8 +7,9 @@ import re
 
 import numpy as np
 
+from fretap.band import MATCH_BAND, band, db
 from fretap.figures import FigureError, check_input_file, parse_number, run
-from fretap.sparam import MATCH_BAND, band, db, read_network
+from fretap.sparam import read_network
 
 # Largest differences taken as agreement: the specification's model_s21 limit
 # for S21, and the project's own for noise figure and compression

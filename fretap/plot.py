@@ -9,9 +9,9 @@ import os
 import numpy as np
 
 from fretap import compression, link, noise, supply
+from fretap.band import EDGE_TOLERANCE, MATCH_BAND, band, db
 from fretap.figures import FigureError, check_input_file, parse_number, run
-from fretap.sparam import (EDGE_TOLERANCE, MATCH_BAND, STABILITY_BAND, band, db, mu,
-                           read_network, rollett_k)
+from fretap.sparam import STABILITY_BAND, mu, read_network, rollett_k
 from fretap.tone import read_out_and_source
 
 GAIN_LIMIT_DB   = 11.0

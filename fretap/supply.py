@@ -6,8 +6,8 @@ import os
 
 import numpy as np
 
+from fretap.band import db
 from fretap.figures import FigureError, emit, run
-from fretap.sparam import db
 from fretap.wrdata import read_vectors, require_increasing
 
 BAND = (10e6, 16e9)
