@@ -23,7 +23,11 @@ SAMPLES_PER_BIT   = 32
 # Bands and port check
 GROUP_DELAY_BAND  = MATCH_BAND
 FORWARD_BAND      = MATCH_BAND
+STEP_BAND         = MATCH_BAND
 FORWARD_MARGIN_DB = 10.0
+
+# Source levels of a zero and a one
+SOURCE_STEP       = 1.0
 
 # A file that stops short of the bit rate is refused, because the cut at its
 # top would ring more than the amplifier does
@@ -98,7 +102,7 @@ def check_forward(network):
 # ------------------------------------------------------------------------------
 # Eye opening
 # ------------------------------------------------------------------------------
-def openings(response, bits):
+def openings(response, bits, step=None):
     """Eye opening at every grid instant of a periodic response.
 
     The response holds one or more whole periods of the pattern, sampled
@@ -106,12 +110,12 @@ def openings(response, bits):
     instant s, every bit is sampled s samples after its start, wrapping round
     the period, and the opening is
 
-        (least sample of the ones - largest sample of the zeros)
-        / (mean of the ones - mean of the zeros)
+        (least sample of the ones - largest sample of the zeros) / step
 
-    An instant whose ones do not lie above its zeros on average is given minus
-    infinity. There the ratio would change sign, and an inverted channel
-    would read as open.
+    With no step given, the step is the mean of the ones minus the mean of the
+    zeros at that instant. An instant whose ones do not lie above its zeros on
+    average is given minus infinity. There the ratio would change sign, and an
+    inverted channel would read as open.
     """
     response = np.asarray(response, dtype=float)
     bits = np.asarray(bits, dtype=int)
@@ -120,6 +124,8 @@ def openings(response, bits):
     ones = bits == 1
     if not ones.any() or ones.all():
         raise FigureError("the pattern needs both ones and zeros")
+    if step is not None and not step > 0:
+        raise FigureError(f"level step {step:g} must be positive")
     samples_per_bit = response.size // bits.size
 
     starts = np.arange(bits.size) * samples_per_bit
@@ -128,13 +134,13 @@ def openings(response, bits):
     high, low = samples[:, ones], samples[:, ~ones]
     spread = high.mean(axis=1) - low.mean(axis=1)
     inner = high.min(axis=1) - low.max(axis=1)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return np.where(spread > 0, inner / np.where(spread > 0, spread, 1.0), -np.inf)
+    scale = np.where(spread > 0, spread, 1.0) if step is None else step
+    return np.where(spread > 0, inner / scale, -np.inf)
 
 
-def eye_opening(response, bits):
+def eye_opening(response, bits, step=None):
     """(largest opening over the instants, instant in samples where it falls)."""
-    by_instant = openings(response, bits)
+    by_instant = openings(response, bits, step)
     best = int(np.argmax(by_instant))
     if not np.isfinite(by_instant[best]):
         raise FigureError("the ones never lie above the zeros on average, no eye")
@@ -186,8 +192,22 @@ def linear_response(network, bit_time=BIT_TIME, edge=EDGE, samples_per_bit=SAMPL
     return np.fft.irfft(spectrum * transfer, n=wave.size), bits
 
 
+def ideal_step(network, step=SOURCE_STEP):
+    """Source step times the mean |S21| over frequency from 1 to 16 GHz.
+
+    The mean is the trapezoidal integral of the linear magnitude on the
+    file's grid, band edges interpolated, over the width of the band.
+    """
+    f, s = band(network, *STEP_BAND)
+    gain = float(np.trapezoid(np.abs(s[:, 1, 0]), f) / (f[-1] - f[0]))
+    if not gain > 0:
+        raise FigureError(f"|S21| is zero from {STEP_BAND[0]:g} to {STEP_BAND[1]:g} Hz, "
+                          f"no level step")
+    return step * gain
+
+
 def eye_32g(network):
-    """Opening of the 32 Gb/s PRBS7 eye with 12 ps edges, at its best instant.
+    """Opening of the 32 Gb/s PRBS7 eye with 12 ps edges over the ideal step.
 
     S21 is extended to DC by scikit-rf's extrapolate_to_dc, since the data
     starts at 0.1 GHz. The source is the periodic PRBS7 stream (127 bits,
@@ -202,18 +222,19 @@ def eye_32g(network):
     that long after its start, and the opening is
 
         (least sample of the ones - largest sample of the zeros)
-        / (mean of the ones - mean of the zeros)
+        / (source step x mean |S21| from 1 to 16 GHz)
 
     The figure is the largest opening over the instants, so a channel delay
-    of any number of bits is found. Because it is taken over the mean level
-    step, neither the gain nor AC coupling changes it. A closed eye reads 0
-    or less. The cut at the top of the data rings, so a channel flat up to
-    40 GHz and cut there reads 0.93, where one flat up to 500 GHz reads 1.
+    of any number of bits is found. A flat gain cancels, but a tilt across
+    the band does not, so a one-pole channel reads higher here than over its
+    own mean level step. A closed eye reads 0 or less. The cut at the top of the data rings, so a
+    channel flat up to 40 GHz and cut there reads 0.946, where one flat up to
+    500 GHz reads 1.
     """
     check_grid(network, *EYE_BAND, "the eye")
     check_forward(network)
     response, bits = linear_response(network)
-    return eye_opening(response, bits)[0]
+    return eye_opening(response, bits, ideal_step(network))[0]
 
 
 # ------------------------------------------------------------------------------

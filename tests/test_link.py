@@ -23,6 +23,9 @@ FC = 7e9
 TAU = 1 / (2 * math.pi * FC)
 FREQUENCY = np.linspace(0.1e9, 40e9, 400)
 
+# Mean |S21| of the pole from 1 to 16 GHz, fc / 15 GHz (asinh(16 / 7) - asinh(1 / 7))
+POLE_MEAN = FC / 15e9 * (math.asinh(16e9 / FC) - math.asinh(1e9 / FC))
+
 
 # ------------------------------------------------------------------------------
 # Reference pattern and eye, apart from the module
@@ -41,8 +44,11 @@ def register_bits(count=127):
 BITS = register_bits()
 
 
-def opening_by_loop(response, bits):
-    """Best (least one - largest zero) / (mean one - mean zero) over the instants."""
+def opening_by_loop(response, bits, step=None):
+    """Best (least one - largest zero) / step over the instants.
+
+    With no step, each instant's own mean one - mean zero is the step.
+    """
     samples_per_bit = len(response) // len(bits)
     best = -math.inf
     for instant in range(len(response)):
@@ -50,7 +56,7 @@ def opening_by_loop(response, bits):
         ones, zeros = response[index][bits == 1], response[index][bits == 0]
         spread = ones.mean() - zeros.mean()
         if spread > 0:
-            best = max(best, (ones.min() - zeros.max()) / spread)
+            best = max(best, (ones.min() - zeros.max()) / (spread if step is None else step))
     return best
 
 
@@ -114,9 +120,14 @@ def lowpass(f):
 
 
 @pytest.fixture(scope="module")
-def rc_exact():
+def rc_settled():
     times = 2 * PERIOD + np.arange(127 * GRID) * BIT / GRID
-    return opening_by_loop(rc_response(times), BITS)
+    return rc_response(times)
+
+
+@pytest.fixture(scope="module")
+def rc_exact(rc_settled):
+    return opening_by_loop(rc_settled, BITS, POLE_MEAN)
 
 
 # ------------------------------------------------------------------------------
@@ -146,14 +157,15 @@ def test_every_seed_is_a_rotation():
 # Eye of a flat channel
 # ------------------------------------------------------------------------------
 @pytest.mark.xfail(strict=True, reason="the cut at the data's 40 GHz top rings the ideal "
-                                       "12 ps edges, so a flat channel reads 0.929")
+                                       "12 ps edges, so a flat channel reads 0.946")
 def test_flat_channel_reads_near_one():
     assert link.eye_32g(read_network(str(CASES / "link_flat.s2p"))) >= 0.95
 
 
 def test_flat_channel_reads_the_cut_ideal_eye():
-    ideal = opening_by_loop(truncated_response(lambda f: np.ones_like(f)), BITS)
-    assert ideal == pytest.approx(0.928, abs=0.002)
+    # link_flat.s2p has a gain of 4, and the source steps by 1
+    ideal = opening_by_loop(4 * truncated_response(lambda f: np.ones_like(f)), BITS, 4.0)
+    assert ideal == pytest.approx(0.945, abs=0.002)
     assert link.eye_32g(read_network(str(CASES / "link_flat.s2p"))) == pytest.approx(ideal, abs=0.003)
 
 
@@ -161,13 +173,29 @@ def test_flat_channel_reads_the_cut_ideal_eye():
 WIDE = np.linspace(0.1e9, 500e9, 2500)
 
 
-def test_flat_channel_over_a_wide_band_reads_near_one():
-    eye = link.eye_32g(channel(4 * np.exp(-2j * math.pi * WIDE * 50e-12), WIDE))
-    assert eye == pytest.approx(1.0, abs=0.01)
+@pytest.mark.parametrize("gain", [0.5, 1.0, 4.0])
+def test_flat_channel_of_any_gain_reads_near_one(gain):
+    network = channel(gain * np.exp(-2j * math.pi * WIDE * 50e-12), WIDE)
+    # Edges interpolated on the chord of the turning phase lose a little
+    assert link.ideal_step(network) == pytest.approx(gain, rel=1e-5)
+    assert link.eye_32g(network) == pytest.approx(1.0, abs=0.01)
+
+    # Inner opening at the output is the gain times the source step of 1
+    response, bits = link.linear_response(network)
+    inner = link.eye_opening(response, bits, 1.0)[0]
+    assert inner == pytest.approx(gain, rel=0.01)
 
 
 def test_lowpass_over_a_wide_band_reads_the_exact_rc_eye(rc_exact):
-    assert link.eye_32g(channel(lowpass(WIDE), WIDE)) == pytest.approx(rc_exact, rel=0.03)
+    assert link.eye_32g(channel(lowpass(WIDE), WIDE)) == pytest.approx(rc_exact, rel=0.005)
+
+
+def test_exact_rc_eye_is_not_read_over_the_settled_step(rc_settled, rc_exact):
+    # The pole's settled step of 1 is half as large again as its mean gain of 0.664
+    assert POLE_MEAN == pytest.approx(0.6637, abs=1e-4)
+    over_settled = opening_by_loop(rc_settled, BITS)
+    assert rc_exact == pytest.approx(0.582, abs=0.001)
+    assert rc_exact - over_settled > 0.02
 
 
 def test_flat_channel_group_delay():
@@ -178,10 +206,49 @@ def test_flat_channel_group_delay():
     assert delay == pytest.approx(50e-12, abs=0.01e-12)
 
 
-@pytest.mark.parametrize("gain", [0.1, 10.0])
+@pytest.mark.parametrize("gain", [0.1, 0.5, 10.0])
 def test_gain_does_not_change_the_eye(gain):
     reference = link.eye_32g(channel(lowpass(FREQUENCY)))
+    assert reference == pytest.approx(0.537, abs=0.003)
     assert link.eye_32g(channel(gain * lowpass(FREQUENCY))) == pytest.approx(reference, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Ideal level step
+# ------------------------------------------------------------------------------
+def test_ideal_step_is_the_mean_linear_gain_in_band():
+    # |S21| rises from 1 to 3 across 1 to 16 GHz, so its mean is 2, where the
+    # mean in dB would give 1.89 and the rms 2.08; 10 outside must not count
+    magnitude = np.where((FREQUENCY >= 1e9) & (FREQUENCY <= 16e9),
+                         1 + 2 * (FREQUENCY - 1e9) / 15e9, 10.0)
+    network = channel(magnitude * np.exp(-2j * math.pi * FREQUENCY * 80e-12))
+    assert link.ideal_step(network) == pytest.approx(2.0, rel=1e-9)
+    assert link.ideal_step(network, 0.5) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_ideal_step_of_the_pole_file():
+    network = read_network(str(CASES / "link_lowpass.s2p"))
+    assert link.ideal_step(network) == pytest.approx(POLE_MEAN, rel=1e-4)
+
+
+def test_eye_is_the_inner_opening_over_the_ideal_step():
+    network = read_network(str(CASES / "link_lowpass.s2p"))
+    response, bits = link.linear_response(network)
+    inner = link.eye_opening(response, bits, 1.0)[0]
+    assert link.eye_32g(network) == pytest.approx(inner / POLE_MEAN, rel=1e-4)
+    assert link.eye_32g(network) - link.eye_opening(response, bits)[0] > 0.01
+
+
+def test_zero_gain_in_band_has_no_step():
+    magnitude = np.where((FREQUENCY >= 0.5e9) & (FREQUENCY <= 20e9), 0.0, 1.0)
+    with pytest.raises(FigureError, match="no level step"):
+        link.ideal_step(channel(magnitude))
+
+
+@pytest.mark.parametrize("step", [0.0, -1.0])
+def test_openings_refuse_a_step_that_is_not_positive(step):
+    with pytest.raises(FigureError, match="must be positive"):
+        link.openings(np.arange(127 * 4, dtype=float), link.prbs7(), step)
 
 
 def test_inverted_channel_has_no_eye():
@@ -237,14 +304,14 @@ def test_exact_rc_eye_is_partly_closed(rc_exact):
 
 
 @pytest.mark.xfail(strict=True, reason="the cut at 40 GHz closes the linear eye of the "
-                                       "7 GHz pole by 0.034, 6 % of the exact 0.559")
+                                       "7 GHz pole by 0.045, 8 % of the exact 0.582")
 def test_lowpass_reads_the_exact_rc_eye(rc_exact):
     eye = link.eye_32g(read_network(str(CASES / "link_lowpass.s2p")))
     assert eye == pytest.approx(rc_exact, rel=0.03)
 
 
 def test_lowpass_reads_the_cut_rc_eye(rc_exact):
-    cut = opening_by_loop(truncated_response(lowpass), BITS)
+    cut = opening_by_loop(truncated_response(lowpass), BITS, POLE_MEAN)
     eye = link.eye_32g(read_network(str(CASES / "link_lowpass.s2p")))
     assert eye == pytest.approx(cut, abs=0.003)
     assert rc_exact - 0.05 < eye < rc_exact
@@ -319,7 +386,7 @@ def test_sparam_prints_the_link_figures(capsys):
                      "eye_32g", "group_delay_ps"]
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     assert values["s21_10g_db"] == pytest.approx(-10 * math.log10(1 + (10 / 7) ** 2), abs=1e-4)
-    assert values["eye_32g"] == pytest.approx(0.525, abs=0.003)
+    assert values["eye_32g"] == pytest.approx(0.537, abs=0.003)
     assert values["group_delay_ps"] == pytest.approx(18.629, abs=0.01)
 
 
@@ -392,11 +459,12 @@ def write_record(path, stop, step=BIT / 41, repeat=None):
     np.savetxt(path, np.column_stack((time, output)), fmt="%.12e")
 
 
-def test_record_eye_matches_the_exact_rc(tmp_path, rc_exact):
+def test_record_eye_matches_the_exact_rc(tmp_path, rc_settled):
+    # A record has no S21, so its eye is read over its own mean level step
     path = tmp_path / "prbs.txt"
     write_record(path, 3.2 * PERIOD, repeat=2 * PERIOD)
     opening = link.record_eye(str(path), 0.9 * PERIOD + 0.37e-12, 3.1 * PERIOD)
-    assert opening == pytest.approx(rc_exact, abs=0.002)
+    assert opening == pytest.approx(opening_by_loop(rc_settled, BITS), abs=0.002)
 
 
 def test_record_command_prints_the_eye(tmp_path, capsys):
