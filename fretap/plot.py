@@ -169,7 +169,8 @@ def group_delay_curves(networks):
 def supply_curves(paths):
     curves = {}
     for name, path in paths.items():
-        frequency, gain = supply.read_gain(path)
+        frequency, vectors = supply.read_supply(path)
+        gain = vectors["gain_r"]
         supply.peak(frequency, gain)
         curves[name] = (frequency, db(gain))
     return curves
@@ -491,8 +492,9 @@ def main(argv=None):
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its .s2p file")
     sub.add_argument("--output", required=True, help="PNG file to write")
 
-    sub = command("supply", _supply, "Gain from a vdd ripple to the output from 10 MHz to 16 GHz "
-                  "of several wrdata files of the supply bench.", "Fretap supply to output")
+    sub = command("supply", _supply, "Gain from a vdd ripple through 1 ohm to the output from "
+                  "10 MHz to 16 GHz of several wrdata files of the supply bench.",
+                  "Fretap supply to output")
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its supply.txt")
     sub.add_argument("--output", required=True, help="PNG file to write")
 

@@ -292,8 +292,9 @@ def test_bad_group_delay_inputs_fail(tmp_path, case):
 # Supply to output
 # ------------------------------------------------------------------------------
 def write_supply(path, gain):
+    # gain_r is drawn, gain_l and die_l beside it are not
     frequency = np.logspace(7, np.log10(16e9), 60)
-    path.write_text("".join(f"{f:.8e} {gain:.8e} 0.0\n" for f in frequency))
+    path.write_text("".join(f"{f:.8e} {gain:.8e} 0.0 1.0 0.0 1.0 0.0\n" for f in frequency))
     return path
 
 
@@ -311,7 +312,7 @@ def test_supply_curves_and_plot(tmp_path):
 
 def test_bad_supply_record_fails(tmp_path):
     short = tmp_path / "short.txt"
-    short.write_text("1e8 1.0 0.0\n1e9 1.0 0.0\n")
+    short.write_text("1e8 1.0 0.0 1.0 0.0 1.0 0.0\n1e9 1.0 0.0 1.0 0.0 1.0 0.0\n")
     output = tmp_path / "supply.png"
     assert plot.run("test", plot.main, ["supply", f"tt={short}", "--output", str(output)]) == 1
     assert plot.run("test", plot.main, ["supply", f"tt={tmp_path / 'none.txt'}",
