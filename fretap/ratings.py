@@ -29,9 +29,15 @@ GROUP_CELLS = {
 RTH_NX4      = 3.26e3
 RTH_EXPONENT = 0.9
 
-KINDS = ("strip", "collector", "power", "rail")
+KINDS       = ("strip", "collector", "power", "rail")
 TRANSISTORS = ("q1", "q2")
-RAILS = ("vdd", "vss")
+REPLICAS    = ("q1r", "q2r")
+JUNCTIONS   = TRANSISTORS + REPLICAS
+RAILS       = ("vdd", "vss")
+
+# Instances of each transistor in its netlisted leaf
+CELL_INSTANCES = {"q1": "XQ1", "q2": "XQ2"}
+BIAS_INSTANCES = {"q1r": "XQ1r", "q2r": "XQ2r"}
 
 
 # ------------------------------------------------------------------------------
@@ -55,8 +61,8 @@ def read_loads(path):
             loads.setdefault((kind, name), []).append(parse_number(text, where, name))
 
     missing = [f"strip {group}" for group in GROUP_CELLS if ("strip", group) not in loads]
-    missing += [f"{kind} {name}" for kind in ("collector", "power") for name in TRANSISTORS
-                if (kind, name) not in loads]
+    missing += [f"collector {name}" for name in TRANSISTORS if ("collector", name) not in loads]
+    missing += [f"power {name}" for name in JUNCTIONS if ("power", name) not in loads]
     missing += [f"rail {name}" for name in RAILS if ("rail", name) not in loads]
     if missing:
         raise FigureError(f"{path}: missing {', '.join(missing)}")
@@ -101,7 +107,7 @@ def read_straps(path):
     return straps
 
 
-def read_emitters(path, instances=("XQ1", "XQ2")):
+def read_emitters(path, instances=tuple(CELL_INSTANCES.values())):
     """Nx of each named npn13G2 instance in a netlisted leaf."""
     check_input_file(path)
     found = {}
@@ -149,9 +155,12 @@ def thermal_resistance(emitters):
 
 
 def junction_temperatures(loads, emitters, ambient_c):
-    """Hottest junction of each transistor, ambient plus rth times dissipation."""
+    """Hottest junction of each transistor and replica, ambient plus rth times dissipation."""
+    missing = [name for name in JUNCTIONS if name not in emitters]
+    if missing:
+        raise FigureError(f"no Nx for {', '.join(missing)}")
     return {name: ambient_c + thermal_resistance(emitters[name])
-            * max(loads[("power", name)]) for name in TRANSISTORS}
+            * max(loads[("power", name)]) for name in JUNCTIONS}
 
 
 def emitter_currents(loads, emitters):
@@ -169,7 +178,8 @@ def figures(loads, contacts, straps, emitters, ambient_c):
     result += [(f"contact_{group}_ma", 1e3 * currents[group]) for group in GROUP_CELLS]
     result += [(f"{rail}_strap_ma_um", 1e3 * densities[rail]) for rail in RAILS]
     result += [(f"{name}_emitter_ma", 1e3 * per_emitter[name]) for name in TRANSISTORS]
-    result += [(f"{name}_junction_c", junctions[name]) for name in TRANSISTORS]
+    result += [(f"{name}_junction_c", junctions[name]) for name in JUNCTIONS]
+    result += [("junction_temp_c", max(junctions.values()))]
     return result
 
 
@@ -180,21 +190,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m fretap.ratings",
         description="Largest current a contact of every resistor strip group, current a um "
-                    "of the supply straps, current an emitter and junction temperature, from "
-                    "the ratings testbench's loads and the drawn core's tables.")
+                    "of the supply straps, current an emitter and the junction temperature of "
+                    "Q1, Q2 and their replicas, from the ratings testbench's loads and the drawn "
+                    "core's tables.")
     parser.add_argument("loads", help="loads.txt written by benches/ratings.sp")
     parser.add_argument("--contacts", required=True, help="contacts.csv from layout/contacts.py")
     parser.add_argument("--straps", required=True, help="straps.csv from layout/contacts.py")
     parser.add_argument("--netlist", required=True, help="netlisted gain cell, for Nx of Q1 and Q2")
+    parser.add_argument("--bias-netlist", required=True,
+                        help="netlisted bias leaf, for Nx of the replicas Q1r and Q2r")
     parser.add_argument("--temp", required=True, help="ambient temperature in C")
     arguments = parser.parse_args(argv)
 
     ambient = parse_number(arguments.temp, "--temp", "temperature")
-    emitters = read_emitters(os.fspath(arguments.netlist))
+    cell = read_emitters(os.fspath(arguments.netlist), tuple(CELL_INSTANCES.values()))
+    bias = read_emitters(os.fspath(arguments.bias_netlist), tuple(BIAS_INSTANCES.values()))
+    emitters = {name: cell[instance] for name, instance in CELL_INSTANCES.items()}
+    emitters.update({name: bias[instance] for name, instance in BIAS_INSTANCES.items()})
     emit(figures(read_loads(os.fspath(arguments.loads)),
                  read_contacts(os.fspath(arguments.contacts)),
                  read_straps(os.fspath(arguments.straps)),
-                 {"q1": emitters["XQ1"], "q2": emitters["XQ2"]},
+                 emitters,
                  ambient))
 
 
