@@ -9,9 +9,9 @@ import os
 import numpy as np
 
 from fretap import compression, link, noise, supply
+from fretap.band import EDGE_TOLERANCE, MATCH_BAND, band, db
 from fretap.figures import FigureError, check_input_file, parse_number, run
-from fretap.sparam import (EDGE_TOLERANCE, MATCH_BAND, STABILITY_BAND, band, db, mu,
-                           read_network, rollett_k)
+from fretap.sparam import STABILITY_BAND, mu, read_network, rollett_k
 from fretap.tone import read_out_and_source
 
 GAIN_LIMIT_DB   = 11.0
@@ -169,7 +169,8 @@ def group_delay_curves(networks):
 def supply_curves(paths):
     curves = {}
     for name, path in paths.items():
-        frequency, gain = supply.read_gain(path)
+        frequency, vectors = supply.read_supply(path)
+        gain = vectors["gain_r"]
         supply.peak(frequency, gain)
         curves[name] = (frequency, db(gain))
     return curves
@@ -491,8 +492,9 @@ def main(argv=None):
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its .s2p file")
     sub.add_argument("--output", required=True, help="PNG file to write")
 
-    sub = command("supply", _supply, "Gain from a vdd ripple to the output from 10 MHz to 16 GHz "
-                  "of several wrdata files of the supply bench.", "Fretap supply to output")
+    sub = command("supply", _supply, "Gain from a vdd ripple through 1 ohm to the output from "
+                  "10 MHz to 16 GHz of several wrdata files of the supply bench.",
+                  "Fretap supply to output")
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its supply.txt")
     sub.add_argument("--output", required=True, help="PNG file to write")
 
