@@ -170,9 +170,9 @@ def supply_curves(paths):
     curves = {}
     for name, path in paths.items():
         frequency, vectors = supply.read_supply(path)
-        gain = vectors["gain_r"]
-        supply.peak(frequency, gain)
-        curves[name] = (frequency, db(gain))
+        for vector in ("gain_r", "gain_l"):
+            supply.peak(frequency, vectors[vector])
+        curves[name] = (frequency, db(vectors["gain_r"]), db(vectors["gain_l"]))
     return curves
 
 
@@ -357,18 +357,21 @@ def plot_group_delay(curves, path, title, run_text=""):
 def plot_supply(curves, path, title, run_text=""):
     plt = _pyplot()
     figure, axis = plt.subplots(figsize=FIGURE_SIZE_IN, dpi=DPI)
-    for index, (name, (frequency, gain_db)) in enumerate(curves.items()):
+    # Solid through 1 ohm, dashed through 0.1 ohm and 1 nH
+    for index, (name, (frequency, resistive_db, inductive_db)) in enumerate(curves.items()):
         inside = (frequency >= supply.BAND[0] * (1 - EDGE_TOLERANCE)) & \
                  (frequency <= supply.BAND[1] * (1 + EDGE_TOLERANCE))
-        label = f"{name}, peak {gain_db[inside].max():.1f} dB"
-        axis.semilogx(frequency[inside], gain_db[inside], color=_colour(name, index),
-                      linewidth=0.9, label=label)
+        colour = _colour(name, index)
+        axis.semilogx(frequency[inside], resistive_db[inside], color=colour, linewidth=0.9,
+                      label=f"{name}, 1 ohm, peak {resistive_db[inside].max():.1f} dB")
+        axis.semilogx(frequency[inside], inductive_db[inside], color=colour, linewidth=0.9,
+                      linestyle="--", label=f"{name}, 1 nH, peak {inductive_db[inside].max():.1f} dB")
     axis.set_xlim(supply.BAND[0], supply.BAND[1])
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("vdd ripple to output (dB)")
     axis.set_title(title, fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(loc="lower left", fontsize=7)
+    axis.legend(loc="lower left", fontsize=6, ncol=2)
     _save(plt, figure, path, run_text)
 
 
@@ -492,7 +495,7 @@ def main(argv=None):
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its .s2p file")
     sub.add_argument("--output", required=True, help="PNG file to write")
 
-    sub = command("supply", _supply, "Gain from a vdd ripple through 1 ohm to the output from "
+    sub = command("supply", _supply, "Gain from a vdd ripple through 1 ohm and through 0.1 ohm and 1 nH to the output from "
                   "10 MHz to 16 GHz of several wrdata files of the supply bench.",
                   "Fretap supply to output")
     sub.add_argument("files", nargs="+", metavar="NAME=FILE", help="corner name and its supply.txt")

@@ -292,9 +292,9 @@ def test_bad_group_delay_inputs_fail(tmp_path, case):
 # Supply to output
 # ------------------------------------------------------------------------------
 def write_supply(path, gain):
-    # gain_r is drawn, gain_l and die_l beside it are not
+    # gain_r and gain_l are drawn, die_l is not
     frequency = np.logspace(7, np.log10(16e9), 60)
-    path.write_text("".join(f"{f:.8e} {gain:.8e} 0.0 1.0 0.0 1.0 0.0\n" for f in frequency))
+    path.write_text("".join(f"{f:.8e} {gain:.8e} 0.0 0.0 {-2 * gain:.8e} 1.0 0.0\n" for f in frequency))
     return path
 
 
@@ -305,6 +305,8 @@ def test_supply_curves_and_plot(tmp_path):
     assert list(curves) == ["ss_cold", "ff_hot"]
     assert np.allclose(curves["ss_cold"][1], -6.0206, atol=1e-3)
     assert np.allclose(curves["ff_hot"][1], 12.0412, atol=1e-3)
+    assert np.allclose(curves["ss_cold"][2], 0.0, atol=1e-3)
+    assert np.allclose(curves["ff_hot"][2], 18.0618, atol=1e-3)
     output = tmp_path / "supply.png"
     assert plot.run("test", plot.main, ["supply", f"tt={low}", "--output", str(output)]) == 0
     assert output.stat().st_size > 0
