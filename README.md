@@ -100,6 +100,7 @@ list in `signoff/pending`, which CI prints.
 | `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the values of the same run |
 | `make model-check` | compares the model's S21, NF and P1dB with the transistor benches of the same run at the five corners and writes `runs/model_check.md` |
 | `make eye` | runs a PRBS7 transient of the amplifier at tt beside the linear eye and writes `runs/eye_tt.md` and `doc/eye_tran_tt.png` (outside CI, about an hour) |
+| `make package` | sweeps the common ground inductance of the package bench from 0 to 100 pH at tt and ff_hot and writes `runs/package.md` (outside CI) |
 | `make gain-split` | runs the sparam bench at ss_hot and ff_cold with one model group at a time set to typical and writes `runs/gain_split.md` (outside CI) |
 
 `.ci/run` does the set-up, the tests and both sign-off runs from a clean clone.
@@ -112,7 +113,7 @@ The design is split into the following blocks.
 |---|---|---|
 | `gain_cell` | `cells/gain_cell.sch` | b1 x1 l2 c2 vb2 vdd vss |
 | `bias` | `cells/bias.sch` | vb1 vb2 vline vdd vss |
-| `decap` | `cells/decap.sch`, drawn by `layout/decap.tcl` | vdd vss |
+| `decap` | `cells/decap.sch`, drawn by `layout/decap.tcl` (200 pF of thick-oxide MOS behind a 2.5 ohm damping resistor) | vdd vss |
 | `coil` | `cells/coil.sch` | a b (parameter l) |
 | `termination` | `cells/termination.sch` | line vss |
 | `fretap_core` | `spice/fretap_core.spice`, drawn by `layout/fretap_core.tcl` | b1_1..3 x1_1..3 l2_1..3 c2_1..3 vline vdd vss |
@@ -137,7 +138,9 @@ corner. Figures come from the decks or from the `fretap` Python package.
 | `cell_y` | .sp of one cell (schematic) with its peaking coil, bench bias | cin_8g_ff, cout_8g_ff, gout_min_ms, y21_flatness_db, pads |
 | `coil_q` | .op and .ac of one line coil | coil_rdc_ohm, coil_q_10g |
 | `ratings` | the tran bench's power-up without the tone, settled strip, rail and transistor loads, with the contact counts and strap widths that `layout/contacts.py` reads from the drawn GDS | contact_current_ma and one figure a strip group, vss_strap_ma_um, vdd_strap_ma_um, current an emitter and junction temperature of Q1 and Q2 |
-| `supply` | .ac of vdd through 1 ohm from a ripple source, 10 MHz to 16 GHz, bias tee from a clean supply | supply_gain_db and its frequency |
+| `supply` | .ac of vdd through 1 ohm and, in a second copy, through 0.1 ohm and 1 nH from a ripple source, 10 MHz to 16 GHz, output tees of 10 uH and 10 nF from a clean supply | supply_gain_db (1 ohm), supply_gain_l_db, supply_peak_db (over the 10 MHz value) and supply_tank_db (the die's vdd over the board's ripple), each with its frequency |
+| `sparam_package` | the sparam bench with vdd through 0.1 ohm and 1 nH and 10 pH from the die's ground to the ports' ground | as `sparam` |
+| `leakage` | transient of the decoupling leaf on a ramped supply | decap_leakage_ua |
 | `model` | command bench `python -m fretap.model`: block runs on the extracted core composed with scikit-rf, cells in place for large signal, the whole amplifier at 10 GHz for comparison | gt_8g_db, ga_8g_db, gp_8g_db, k_min, mu_min, s21_error_db, nf_8g_db_model, p1db_8g_dbm, oip3_8g_dbm, Q2's peak Vce, base current and internal Vbc at the 1 dB point |
 
 ## 5 Layout
