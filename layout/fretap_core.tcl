@@ -15,9 +15,7 @@ set core_out build/layout/fretap_core_magic.gds
 # ------------------------------------------------------------------------------
 gain_cell_draw gain_cell
 bias_draw bias
-set decap_width  29.75
-set decap_height 38
-decap_draw decap $decap_width $decap_height
+decap_draw decap
 
 # Bias pads and replicas in the block's own frame, from bias.tcl
 array set bias_pad {
@@ -26,7 +24,6 @@ array set bias_pad {
     vb2     {196 199}
 }
 set bias_centre 185.5
-set bias_width  375.3
 set bias_height 47.78
 set bias_vline  {39.54 40.14}
 
@@ -107,52 +104,42 @@ gain_cell_paint metal2 $vline_left [expr {$bias_y + $low - 0.7}] [expr {$bias_x 
 set vline_label [list $vline_left [expr {$bias_y + $low - 0.7}] [expr {$vline_left + 2}] [expr {$bias_y + $high + 0.7}]]
 
 # ------------------------------------------------------------------------------
-# Decoupling beside the bias
+# Decoupling below the bias
 # ------------------------------------------------------------------------------
-# Two decap blocks either side of the bias, standing on its bottom edge and
-# ending under vline. Their vdd bars join a column on Metal2 to Metal5 at the
-# outer end, under a TopMetal2 riser to the vdd rail. A TopMetal2 finger over
-# each block's vss plate runs up to the vss rail.
-set decap_bottom $bias_y
-set decap_top    [expr {$bias_y + $decap_height}]
-lassign $decap_plate plate_left plate_bottom plate_right plate_top
-set plate_bottom [expr {$decap_bottom + $plate_bottom}]
-set plate_top    [expr {$decap_bottom + $plate_top}]
+# The decap leaf is centred under the row, its vdd bar 3 um under the bias.
+# The vdd riser is carried down to a lead from the bar's left end, and the
+# leaf's TopMetal2 vss strips run out to columns up to the vss rail.
+lassign $decap_outline decap_width decap_height
+set decap_x [expr {($row - $decap_width) / 2.0}]
+set decap_y [expr {$bias_y - 3 - $decap_height}]
+gain_cell_place decap $decap_x $decap_y
 
-set left_x  [expr {$bias_x - 1 - 2 * $decap_width}]
-set right_x [expr {$bias_x + $bias_width + 2}]
-foreach x [list $left_x [expr {$left_x + $decap_width}] $right_x [expr {$right_x + $decap_width}]] {
-    gain_cell_place decap $x $decap_bottom
-}
-
-# Left column under the vdd riser, which is carried down to it
+# The lead's cuts stay off the leaf's vdd bar, because cuts of two cells that
+# overlap merge off grid
+lassign $decap_vdd left bottom right top
+set bottom [expr {$decap_y + $bottom}]
+set top    [expr {$decap_y + $top}]
 set riser_left  -12
 set riser_right -6
-gain_cell_stack 2 5 $riser_left $decap_bottom $left_x $decap_top
-gain_cell_stack 5 7 $riser_left $decap_bottom $riser_right $decap_top
-gain_cell_paint metal7 $riser_left $decap_top $riser_right $bus_bottom
-set first_finger [expr {$riser_right + 5}]
+foreach layer {metal2 metal3 metal4 metal5 metal6} {
+    bias_paint $layer $riser_left $bottom [expr {$decap_x + $left + 1}] $top
+}
+decap_stack 2 5 $riser_left $bottom $riser_right $top
+bias_paint via5 [expr {$riser_left + 0.32}] [expr {$bottom + 0.32}] \
+    [expr {$riser_right - 0.32}] [expr {$top - 0.32}]
+bias_paint via6 $riser_left $bottom $riser_right $top
+gain_cell_paint metal7 $riser_left $bottom $riser_right $bus_bottom
 
-# Right column under a riser of its own, joined to the end of the vdd rail.
-# The riser keeps 2 um from the vb2 riser (TM2.b), because they run beside
-# each other for less than 50 um (TM2.bR).
-set riser_left  [expr {$row + 14}]
-set riser_right [expr {$row + 20}]
-gain_cell_stack 2 5 [expr {$right_x + 2 * $decap_width}] $decap_bottom $riser_right $decap_top
-gain_cell_stack 5 7 $riser_left $decap_bottom $riser_right $decap_top
-gain_cell_paint metal7 $riser_left $decap_top $riser_right $vdd_top
-gain_cell_paint metal7 [expr {$row - 0.5}] $vdd_bottom $riser_right $vdd_top
-
-# vss fingers 5 um apart and 5 um from the vdd risers (TM2.bR). The last one
-# ends under the end of the rail, clear of the vb2 riser.
-set fingers [list \
-    $first_finger                          [expr {$left_x + $decap_width - 2.5}] \
-    [expr {$left_x + $decap_width + 2.5}]  [expr {$left_x + 2 * $decap_width - 2.5}] \
-    [expr {$right_x + 2.5}]                [expr {$right_x + $decap_width - 2.5}] \
-    [expr {$right_x + $decap_width + 2.5}] $row]
-foreach {left right} $fingers {
-    gain_cell_stack 5 7 $left $plate_bottom $right $plate_top
-    gain_cell_paint metal7 $left $plate_top $right [expr {$vss_bottom + 1}]
+# Two columns either side of the bias, 5 um apart and 5 um from the vdd and
+# vb2 risers (TM2.bR), each under 30 um wide (Slt.c)
+set columns [list [expr {$riser_right + 5}] 22  27 50  434 454.5  459.5 $row]
+foreach strip $decap_vss {
+    lassign $strip left bottom right top
+    gain_cell_paint metal7 [lindex $columns 0] [expr {$decap_y + $bottom}] $row [expr {$decap_y + $top}]
+}
+set bottom [expr {$decap_y + [lindex $decap_vss 0 1]}]
+foreach {left right} $columns {
+    gain_cell_paint metal7 $left $bottom $right [expr {$vss_bottom + 1}]
 }
 
 # ------------------------------------------------------------------------------
