@@ -229,7 +229,7 @@ package: netlist venv layout
 	@grep -q '{lground}' build/package/sparam_ground.sp || \
 	    { echo "package: no lgnd line in benches/sparam_package.sp"; exit 1; }
 	signoff sim runs/package.toml sparam_ground --corner tt,ff_hot --at lground=$(PACKAGE_GROUND) \
-	    --samples 0 -j 6 --out build/package/run | tee build/package/sim.txt; \
+	    --samples 0 -j 3 --out build/package/run | tee build/package/sim.txt; \
 	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
 	$(VENV)/bin/python -m fretap.package build/package/run/spec/values.csv \
 	    --command "make package" --output runs/package.md
