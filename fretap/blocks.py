@@ -285,6 +285,9 @@ def noise_control(ports, f_hz, pairs=None):
 # ------------------------------------------------------------------------------
 # Running and reading
 # ------------------------------------------------------------------------------
+TIMESTEP_STALL = "Timestep too small"
+
+
 def _start(lines, name, folder):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
@@ -318,17 +321,32 @@ def run_ngspice(lines, name, folder):
     return _finish(*_start(lines, name, folder))
 
 
-def run_ngspice_together(runs, folder):
-    """Run several decks at once, one ngspice each, and fail if any fails."""
-    started = [_start(lines, name, folder) for lines, name in runs]
-    failures = []
-    for run in started:
+def run_ngspice_together(runs, folder, fallbacks=None):
+    """Run several decks at once, one ngspice each, and fail if any fails.
+
+    fallbacks maps a run's name to the deck that replaces it when the first
+    run stopped on a time step too small; the replacement must then pass.
+    """
+    fallbacks = fallbacks or {}
+    started = [(name, _start(lines, name, folder)) for lines, name in runs]
+    failures, again = [], []
+    for name, run in started:
         try:
             _finish(*run)
         except FigureError as error:
-            failures.append(str(error))
+            log_text = run[1].read_text(encoding="utf-8", errors="replace")
+            if name in fallbacks and TIMESTEP_STALL in log_text:
+                again.append(name)
+            else:
+                failures.append(str(error))
+    for name in again:
+        try:
+            _finish(*_start(fallbacks[name], name, folder))
+        except FigureError as error:
+            failures.append(f"{error} (rerun after a time step too small)")
     if failures:
         raise FigureError("; ".join(failures))
+    return again
 
 
 def read_sparameters(path, ports):
@@ -421,7 +439,7 @@ def admittance_lines(name, first, impedance, f_hz):
 
 
 def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, stop, save,
-                      output):
+                      output, reltol=1e-3):
     """The core driven at its taps by Thevenin sources and loaded at the others.
 
     drives and loads map a tap to its source or load impedance at f_center.
@@ -430,8 +448,9 @@ def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, 
     """
     lines = prologue("Fretap cells in place, large signal", parameters)
     # reltol 1e-3 moved P1dB by 0.004 dB and OIP3 by 0.02 dB from 1e-4 at
-    # ff_hot, at 0.6 of the run time
-    lines += [".options method=gear reltol=1e-3", ""]
+    # ff_hot, at 0.6 of the run time. The model reruns a deck that stalls at
+    # 1e-3 with 1e-4.
+    lines += [f".options method=gear reltol={reltol:g}", ""]
     lines += core_lines(block)
     lines += [f"vlevel level 0 {level}"]
     for tap, impedance in drives.items():

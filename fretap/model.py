@@ -45,6 +45,10 @@ TONE_SETTLE     = 1e-9
 TONE_WINDOW     = 5e-9
 TONE_OUTPUT_DBM = -6.0
 
+# A large-signal deck that stalls on its first steps at reltol 1e-3 (seen at
+# tt with the thick-oxide decoupling) is run again at this tolerance
+FALLBACK_RELTOL = 1e-4
+
 
 # ------------------------------------------------------------------------------
 # Composition of the node admittance matrix
@@ -364,9 +368,10 @@ def large_signal(core, parameters, amplifier, folder):
                     f"{PREROLL + (k + 1) * LEVEL_STEP:.6e} {source_amplitude(power):.9e}"]
     stop = PREROLL + len(levels) * LEVEL_STEP
     tone = [(F_LARGE, {tap: drive for tap, (drive, _) in drives.items()})]
-    runs = [(blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tone,
-                                      f"pwl({' '.join(corners)})", stop, blocks.PROBES,
-                                      "stepped.txt"), "stepped")]
+    stepped = [core, parameters, sources, loads, F_LARGE, tone, f"pwl({' '.join(corners)})",
+               stop, blocks.PROBES, "stepped.txt"]
+    runs = [(blocks.large_signal_deck(*stepped), "stepped")]
+    fallbacks = {"stepped": blocks.large_signal_deck(*stepped, reltol=FALLBACK_RELTOL)}
 
     # Two tones, each driven with the line's phases at its own frequency and
     # set from the small-signal gain, so both runs go at once
@@ -377,11 +382,11 @@ def large_signal(core, parameters, amplifier, folder):
         tones.append((f_hz, {tap: drive for tap, (drive, _) in at_tone.items()}))
     gain_db = load_dbm(linear_output) - available_dbm(1.0)
     level = source_amplitude(TONE_OUTPUT_DBM - gain_db)
-    two_tone = blocks.large_signal_deck(core, parameters, sources, loads, F_LARGE, tones,
-                                        f"dc {level:.9e}", TONE_SETTLE + TONE_WINDOW, {},
-                                        "two_tone.txt")
-    runs.append((two_tone, "two_tone"))
-    blocks.run_ngspice_together(runs, folder)
+    two_tone = [core, parameters, sources, loads, F_LARGE, tones, f"dc {level:.9e}",
+                TONE_SETTLE + TONE_WINDOW, {}, "two_tone.txt"]
+    runs.append((blocks.large_signal_deck(*two_tone), "two_tone"))
+    fallbacks["two_tone"] = blocks.large_signal_deck(*two_tone, reltol=FALLBACK_RELTOL)
+    blocks.run_ngspice_together(runs, folder, fallbacks)
 
     time, level, currents, probes = read_record(os.path.join(folder, "stepped.txt"),
                                                 list(loads), blocks.PROBES)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -265,3 +266,59 @@ def test_decks_need_the_signoff_header(monkeypatch):
 def test_failed_ngspice_run_fails(tmp_path):
     with pytest.raises(FigureError):
         blocks.run_ngspice(["* broken", "rbad a", ".op", ".end"], "broken", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Rerun of a stalled large-signal deck
+# ------------------------------------------------------------------------------
+class _Done:
+    def __init__(self, code):
+        self.code = code
+
+    def wait(self, timeout=None):
+        return self.code
+
+
+def _fake_start(stall_on):
+    """A _start whose decks containing stall_on stop on a time step too small."""
+    def start(lines, name, folder):
+        deck = Path(folder) / f"{name}.sp"
+        log = Path(folder) / f"{name}.log"
+        deck.write_text("\n".join(lines) + "\n")
+        if any(stall_on in line for line in lines):
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3e-15\nError: no simulations run!\n")
+            return deck, log, _Done(1)
+        log.write_text("No. of Data Rows : 100\n")
+        return deck, log, _Done(0)
+    return start
+
+
+def test_stalled_deck_is_rerun_with_its_fallback(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
+    runs = [(["stall"], "stepped"), (["fine"], "two_tone")]
+    again = blocks.run_ngspice_together(runs, tmp_path, {"stepped": ["fine at 1e-4"]})
+    assert again == ["stepped"]
+    assert "fine at 1e-4" in (tmp_path / "stepped.sp").read_text()
+
+
+def test_stalled_deck_without_fallback_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
+    with pytest.raises(FigureError):
+        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, {"two_tone": ["fine"]})
+
+
+def test_fallback_that_stalls_again_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
+    with pytest.raises(FigureError, match="rerun"):
+        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, {"stepped": ["stall again"]})
+
+
+def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
+    def start(lines, name, folder):
+        deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
+        log.write_text("Error: unknown subckt\n")
+        return deck, log, _Done(1)
+    monkeypatch.setattr(blocks, "_start", start)
+    with pytest.raises(FigureError):
+        blocks.run_ngspice_together([(["x"], "stepped")], tmp_path, {"stepped": ["y"]})
+
