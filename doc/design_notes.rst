@@ -510,3 +510,13 @@ repository alone).
     to the clean supply, so the gain from vdd read -21.6 dB there and any peak over the 10 MHz
     value would be the tee's. The supply bench's tees are 10 uH and 10 nF, whose corners lie
     below 1 MHz.
+
+6.8 Model's large-signal decks stalled at tt
+    With the new decoupling, the stepped and two-tone decks of the model stopped on their first
+    time steps at tt (time step too small in a Q1 or Q2 of cell 3), at reltol 1e-3 and 1e-4
+    alike, while the other corners ran (``signoff run signoff/fretap.toml``, spec phase). In
+    these decks vdd is an ideal source, so the decoupling's MOS capacitor behind its resistor
+    carries no signal. The model now writes a copy of the extracted netlist without MOS
+    capacitors whose gate reaches the rails only through resistors, and reruns a deck that
+    still stalls at reltol 1e-4. An rshunt of 1e12 ohm was tried first and made the stall
+    worse. After the fix ``model --corner tt,ss_hot,ff_cold`` ran with no stall.

@@ -158,15 +158,63 @@ def split_blocks(instances):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def prologue(title, parameters):
+def prologue(title, parameters, netlist=None):
     header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise FigureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise FigureError(f"{path}: no such file")
     return [f"* {title}", f".include {header}", f".include {netlist}", *parameters, ""]
+
+
+def _device_nodes(tokens):
+    """Terminals of an extracted device line: before the model of an X line."""
+    if tokens[0][0] in "Xx":
+        named = next((k for k, token in enumerate(tokens) if "=" in token), len(tokens))
+        return tokens[1:named - 1]
+    return tokens[1:3]
+
+
+def without_supply_capacitors(text):
+    """The netlist less its MOS capacitors hung across the supply.
+
+    A MOS with drain, source and bulk on one rail whose gate net reaches the
+    rails only through resistors (or is a rail) carries no signal when vdd is
+    an ideal source, as in the large-signal decks. Parasitic capacitors and
+    the resistors stay.
+    """
+    parsed = []
+    for line in text.split("\n"):
+        tokens = line.split()
+        if tokens and tokens[0][0] in "XxCcRr" and len(tokens) >= 3:
+            parsed.append((line, tokens, _device_nodes(tokens)))
+        else:
+            parsed.append((line, tokens, None))
+
+    def mos_capacitor(tokens, nodes):
+        model = tokens[len(nodes) + 1] if len(tokens) > len(nodes) + 1 else ""
+        return (re.fullmatch(r"sg13_(lv|hv)_[np]mos", model) is not None and len(nodes) == 4
+                and nodes[0] in GROUNDS and nodes[0] == nodes[2] == nodes[3])
+
+    gates = {nodes[1] for _, tokens, nodes in parsed if nodes and mos_capacitor(tokens, nodes)}
+    for gate in list(gates):
+        if gate in GROUNDS:
+            continue
+        for _, tokens, nodes in parsed:
+            if not nodes or gate not in nodes or mos_capacitor(tokens, nodes):
+                continue
+            kind = tokens[0][0].upper()
+            resistor = kind == "R" or (kind == "X" and re.search(r"\b(rppd|rsil|rhigh)\b", " ".join(tokens)))
+            others = [node for node in nodes[:2] if node != gate]
+            if kind == "C" or (resistor and all(node in GROUNDS for node in others)):
+                continue
+            gates.discard(gate)
+            break
+    kept = [line for line, tokens, nodes in parsed
+            if not (nodes and mos_capacitor(tokens, nodes) and nodes[1] in gates)]
+    return "\n".join(kept)
 
 
 def core_lines(block):
@@ -439,14 +487,15 @@ def admittance_lines(name, first, impedance, f_hz):
 
 
 def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, stop, save,
-                      output, reltol=1e-3):
+                      output, reltol=1e-3, netlist=None):
     """The core driven at its taps by Thevenin sources and loaded at the others.
 
     drives and loads map a tap to its source or load impedance at f_center.
     tones lists (frequency, open-circuit phasor per volt of level by tap),
-    and level is the ngspice source text of v(level).
+    and level is the ngspice source text of v(level). netlist replaces the
+    sign-off netlist, for a copy without the supply capacitors.
     """
-    lines = prologue("Fretap cells in place, large signal", parameters)
+    lines = prologue("Fretap cells in place, large signal", parameters, netlist)
     # reltol 1e-3 moved P1dB by 0.004 dB and OIP3 by 0.02 dB from 1e-4 at
     # ff_hot, at 0.6 of the run time. The model reruns a deck that stalls at
     # 1e-3 with 1e-4.

@@ -368,10 +368,19 @@ def large_signal(core, parameters, amplifier, folder):
                     f"{PREROLL + (k + 1) * LEVEL_STEP:.6e} {source_amplitude(power):.9e}"]
     stop = PREROLL + len(levels) * LEVEL_STEP
     tone = [(F_LARGE, {tap: drive for tap, (drive, _) in drives.items()})]
+    # The decoupling sits across the ideal supply here, so its MOS capacitor
+    # is left out; its 288 fingers stalled the first time steps
+    netlist = os.path.join(folder, "cells_large.spice")
+    with open(os.environ.get("SIGNOFF_NETLIST", ""), encoding="utf-8") as source:
+        text = blocks.without_supply_capacitors(source.read())
+    with open(netlist, "w", encoding="utf-8") as target:
+        target.write(text)
+
     stepped = [core, parameters, sources, loads, F_LARGE, tone, f"pwl({' '.join(corners)})",
                stop, blocks.PROBES, "stepped.txt"]
-    runs = [(blocks.large_signal_deck(*stepped), "stepped")]
-    fallbacks = {"stepped": blocks.large_signal_deck(*stepped, reltol=FALLBACK_RELTOL)}
+    runs = [(blocks.large_signal_deck(*stepped, netlist=netlist), "stepped")]
+    fallbacks = {"stepped": blocks.large_signal_deck(*stepped, reltol=FALLBACK_RELTOL,
+                                                     netlist=netlist)}
 
     # Two tones, each driven with the line's phases at its own frequency and
     # set from the small-signal gain, so both runs go at once
@@ -384,8 +393,9 @@ def large_signal(core, parameters, amplifier, folder):
     level = source_amplitude(TONE_OUTPUT_DBM - gain_db)
     two_tone = [core, parameters, sources, loads, F_LARGE, tones, f"dc {level:.9e}",
                 TONE_SETTLE + TONE_WINDOW, {}, "two_tone.txt"]
-    runs.append((blocks.large_signal_deck(*two_tone), "two_tone"))
-    fallbacks["two_tone"] = blocks.large_signal_deck(*two_tone, reltol=FALLBACK_RELTOL)
+    runs.append((blocks.large_signal_deck(*two_tone, netlist=netlist), "two_tone"))
+    fallbacks["two_tone"] = blocks.large_signal_deck(*two_tone, reltol=FALLBACK_RELTOL,
+                                                     netlist=netlist)
     blocks.run_ngspice_together(runs, folder, fallbacks)
 
     time, level, currents, probes = read_record(os.path.join(folder, "stepped.txt"),

@@ -322,3 +322,30 @@ def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
     with pytest.raises(FigureError):
         blocks.run_ngspice_together([(["x"], "stepped")], tmp_path, {"stepped": ["y"]})
 
+
+
+# ------------------------------------------------------------------------------
+# MOS capacitors across the supply
+# ------------------------------------------------------------------------------
+SUPPLY_NETLIST = """.subckt core a b vdd vss
+X1 vss damp vss vss sg13_hv_nmos ad=1p w=80u l=2u
+X2 vdd damp vss rppd l=1.5u w=20u
+Cw1 net_1 damp 1.3e-15
+X3 vss a vss vss sg13_lv_nmos w=4u l=2u
+X4 vss quiet vss vss sg13_lv_nmos w=4u l=2u
+X5 b quiet vss rppd l=1u w=1u
+X6 vdd vdd vdd vdd sg13_lv_pmos w=8u l=1u
+X7 b a vss vss sg13_lv_nmos w=4u l=1u
+.ends core"""
+
+
+def test_mos_capacitor_behind_a_rail_resistor_is_left_out():
+    kept = blocks.without_supply_capacitors(SUPPLY_NETLIST).split("\n")
+    names = [line.split()[0] for line in kept if line and not line.startswith(".")]
+    assert names == ["X2", "Cw1", "X3", "X4", "X5", "X7"]
+
+
+def test_mos_capacitor_on_a_signal_net_stays():
+    # X3 hangs on port a and X4 on a net with a resistor to b, so both load a signal
+    kept = blocks.without_supply_capacitors(SUPPLY_NETLIST)
+    assert "X3 vss a" in kept and "X4 vss quiet" in kept and "X7 b a" in kept
