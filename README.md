@@ -23,62 +23,77 @@ the bases of both stages, so the reference sets both currents and the supply set
 ## 1 Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its least, typical and
-greatest value over the corners, the typical curves, the bias, the model with its equations and
-the layout. The short table below gives the worst corner of each row.
+greatest value over the corners, the typical curves, the package network, the supply rejection,
+the ratings, the bias, the model with its equations and the layout. The tables below give the
+worst corner of each row.
 
-The core (three cells and the bias) is drawn in Magic and extracted; the coils, line pads,
-terminations and DC block outside it are schematic models, as the specification places them.
-Every figure in the extracted column was made by `signoff run signoff/fretap.toml`, which
-simulates the extracted core at the five corners and over 30 mismatch seeds at tt. signoff labels
-these rows "on the schematic" because the parts outside the core have no layout. The schematic
-column was made by `signoff sim signoff/fretap.toml sparam noise --corner C --schematic` at each
-corner, on the leaf netlists with no wire loads (the estimated loads were deleted when the core was
-drawn) and with the pads trimmed for the extracted core, so its fast corners lack the wiring that
-the pads leave room for. The transient, start-up and compression benches probe the extracted
-core's flat net names, so they run on the extracted core only. Each figure is the worst over the
-five corners, with the corner named.
+The core (three cells, the bias and the decoupling) is drawn in Magic and extracted, while the
+coils, line pads, terminations and DC block outside it are schematic models, as the specification
+places them. Every figure below was made by `signoff run signoff/fretap.toml`, which simulates the
+amplifier with the extracted core at the five corners and over 30 mismatch seeds at tt, and ended
+SIGNOFF OPEN with supply_peak as its one open row. signoff labels these rows "on the schematic"
+because the parts outside the core have no layout. The model rows come from the model, which is
+composed from block runs on the extracted core. Each figure is the worst over the five corners,
+with the corner named.
 
-| Row | Limit | Schematic, worst | Extracted, worst |
-|---|---|---|---|
-| S21 at 10 GHz | at least 11 dB | 15.2 dB (ss_hot) | 14.6 dB (ss_hot) |
-| Gain ripple, 1 to 16 GHz | at most 2 dB | 2.22 dB (ff_hot) | 1.73 dB (ff_hot) |
-| Largest S11, 1 to 16 GHz | at most -7 dB | -16.6 dB (ff_cold) | -16.3 dB (ff_hot) |
-| Largest S22, 1 to 16 GHz | at most -7 dB | -20.5 dB (ff_hot) | -22.3 dB (ff_cold) |
-| Least mu, 0.1 to 40 GHz | above 1 | 1.70 (ff_hot) | 1.70 (ff_hot) |
-| Noise figure at 8 GHz | at most 8 dB | 7.27 dB (ss_hot) | 7.43 dB (ss_hot) |
-| Supply power at tt, bias tee included | at most 90 mW | not run | 67.8 mW |
-| Transient gain at 10 GHz from power-up | at least 11 dB | not run | 14.6 dB (ss_hot) |
-| Start-up ratio, 100 us over fast ramp | 0.95 to 1.05 | not run | 1.000 (all) |
-| S21 at 10 GHz over mismatch (tt) | at least 11 dB | not run | 17.5 dB |
-| Ripple over mismatch (tt) | at most 2 dB | not run | 1.11 dB |
-| Output P1dB at 8 GHz (model) | at least 3 dBm | not run | 6.22 dBm (ss_cold) |
-| OIP3 at 8 GHz (model, stretch) | at least 13 dBm | not run | 13.8 dBm (ss_cold) |
-| Model against transistors, S21 at 10 GHz | at most 1 dB | not run | 0.008 dB (ff_hot) |
+The specification's rows are given in the following table.
 
-The project's own rows, from the same run on the extracted core, are below.
-
-| Row | Limit | Extracted, worst |
+| Row | Limit | Worst, extracted core |
 |---|---|---|
-| Output P1dB at 8 GHz on the transistors | at least 3 dBm | 5.98 dBm (ss_cold) |
-| Q2's peak Vce up to the 1 dB point | at most 2.4 V | 2.26 V (ff_cold) |
-| Q2's BVcer on its own base network | at least 2.4 V | 2.58 V (ff_cold) |
-| Cell currents against their design ratio to the reference | -15 to +15 % | -12.2 % (ss_hot) to +7.3 % (ff_cold) |
-| Settled vb1, vb2 and Ic2 on both ramps | -15 to +15 % | -10.0 % (ss_hot) to +7.1 % (ff_cold) |
+| S21 at 10 GHz | at least 11 dB | 15.66 dB (ss_hot) |
+| Gain ripple, 1 to 16 GHz | at most 2 dB | 1.72 dB (ff_hot) |
+| Largest S11, 1 to 16 GHz | at most -7 dB | -14.0 dB (ff_cold) |
+| Largest S22, 1 to 16 GHz | at most -7 dB | -12.7 dB (ff_cold) |
+| Least mu, 0.1 to 40 GHz | above 1 | 1.69 (ff_hot) |
+| Noise figure at 8 GHz | at most 8 dB | 6.90 dB (ss_hot) |
+| Supply power at tt, bias tee included | at most 90 mW | 67.7 mW |
+| Transient gain at 10 GHz from power-up | at least 11 dB | 15.60 dB (ss_hot) |
+| Start-up ratio, 100 us over fast ramp | 0.95 to 1.05 | 1.000 (all) |
+| S21 at 10 GHz over mismatch (tt) | at least 11 dB | 18.31 dB |
+| Ripple over mismatch (tt) | at most 2 dB | 0.64 dB |
+| Output P1dB at 8 GHz (model) | at least 3 dBm | 6.18 dBm (ss_cold) |
+| OIP3 at 8 GHz (model, stretch) | at least 13 dBm | 14.27 dBm (ss_cold) |
+| Model against transistors, S21 at 10 GHz | at most 1 dB | 0.005 dB (ff_hot) |
+
+The project's own rows, from the same run, are given in the following table. The cell, breakdown
+and coil rows run on schematics, and decap_leakage on the decoupling leaf's schematic.
+
+| Row | Limit | Worst |
+|---|---|---|
+| Output P1dB at 8 GHz on the transistors | at least 3 dBm | 5.94 dBm (ss_cold) |
+| Q2's peak Vce up to the 1 dB point | at most 2.4 V | 2.24 V (ff_hot) |
+| Q2's BVcer on its own base network (schematic) | at least 2.4 V | 2.58 V (ff_cold) |
+| Cell currents against their design ratio to the reference | -15 to +15 % | -10.8 % (ss_hot) to +7.5 % (ff_cold) |
+| Settled vb1, vb2 and Ic2 on both ramps | -15 to +15 % | -10.1 % (ss_hot) to +7.4 % (ff_cold) |
 | Peak over settled supply current, fast ramp | at most 1.5 | 1.005 (ff_hot) |
-| Least Re(Y22) of a collector tap, 0.1 to 40 GHz | at least -0.5 mS | -0.047 mS (ff_cold) |
-| Largest S11 and S22 over mismatch (tt) | at most -7 dB | -17.8 and -18.1 dB |
-| Cell \|Y21\| flatness, 1 to 16 GHz | at most 1 dB | 0.69 dB (ss_hot) |
-| Coil Q at 10 GHz | 9.5 to 10.5 | 10.0 |
+| Least Re(Y22) of a collector tap, 0.1 to 40 GHz (schematic) | at least -0.5 mS | -0.050 mS (ff_cold) |
+| Largest S11 and S22 over mismatch (tt) | at most -7 dB | -16.5 and -11.8 dB |
+| Cell \|Y21\| flatness, 1 to 16 GHz (schematic) | at most 1 dB | 0.85 dB (ss_hot) |
+| Largest current a contact of a strip | at most 0.27 mA | 0.262 mA (ff_hot, R1) |
+| Hottest junction of Q1, Q2, Q1r and Q2r | at most 125 C | 116.6 C (ff_hot, Q2) |
+| vss strap current a um (TopMetal2) | at most 12.8 mA/um | 8.92 mA/um (ff_hot) |
+| Ripple in the package network | at most 2 dB | 1.84 dB (ss_cold) |
+| Largest S11 in the package network | at most -7 dB | -16.1 dB (ff_hot) |
+| Largest S22 in the package network | at most -7 dB | -17.0 dB (ss_hot) |
+| Least mu in the package network | at least 1 | 1.61 (ff_cold) |
+| Die's vdd over the board's ripple (supply_tank) | at most 3 dB | 2.38 dB (ff_hot) |
+| Supply gain peak over its 10 MHz value (supply_peak) | at most 3 dB | 7.23 dB (ff_cold), open |
+| Decoupling leakage at 1.26 V (schematic) | at most 1 uA | 4.2e-12 uA (ff_hot) |
+| 32 Gb/s PRBS7 eye from S21, over the ideal step | at least 0.75 | 0.821 (ff_hot) |
+| Group delay variation, 1 to 16 GHz | at most 15 ps | 10.75 ps (ff_hot) |
+| Coil Q at 10 GHz (schematic) | 9.5 to 10.5 | 10.0 |
 
-`signoff run signoff/fretap_core.toml` signs off the drawn core alone (kind analog): drc, lvs and
-pex pass, the planted layout fault is caught, and S21 at 10 GHz of the amplifier with the extracted
-core is 18.3 dB at tt, 14.6 dB at ss_hot and 21.8 dB at ff_cold.
+The package rows feed vdd through 0.1 ohm and 1 nH and put 10 pH between the die's ground and
+the ports' ground, with an output bias tee of 100 nH and 100 pF. `make package` (`runs/package.md`)
+finds the common ground inductance limited to 10 pH by the ripple at ff_hot, and to 20 pH at tt.
+supply_peak is out of reach, because the IP's own gain from vdd rises from 10 MHz to a peak near
+46 to 87 MHz whatever the decoupling. The datasheet gives the board ripple that a user can allow.
 
-In the tran bench of the same run (extracted core), the bias follows the reference, which runs
-from 39 uA at ss_cold to 81 uA at ff_hot against 52.5 uA at tt. Ic2 of each cell is 8.6 mA at ss_cold, 12.2 mA at tt and 19.2 mA at ff_hot (1.9 mA an
-emitter), and the supply power 46 to 112 mW, of which only tt (67.8 mW) is held by the
-specification. The S-parameters at tt, on the extracted core, are plotted below from the same
-run by `make plots`.
+In the tran bench of the same run (extracted core), the reference runs from 39.0 uA at ss_cold to
+80.8 uA at ff_hot against 52.5 uA at tt. Ic2 of each cell is 8.6 mA at ss_cold, 12.2 mA at tt and
+19.2 mA at ff_hot (1.93 mA an emitter), and the supply power 45.9 to 111.6 mW, of which only tt
+(67.7 mW) is held by the specification. The S-parameters at tt, on the extracted core, are plotted
+below from the same run by `make plots`.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -154,28 +169,35 @@ M9 are interleaved in two-finger units with dummies, and every resistor of a rat
 equal unit strips in one direction (Re1 and Re1r, Re2 and
 Re2r, Rt, Riso and Rb2r, Rline and Rb1r). `layout/npn.py` makes the npn13G2 cells from the kit's
 KLayout PCell, and `layout/extblock.py` adds EXTBlock over each rppd in the GDS that Magic writes.
-The core is 504 by 134.5 um (67,788 um2) and is built by `make layout` into
-`build/layout/fretap_core.gds`; no GDS is committed. The picture is written by `make plots`.
+The decoupling, one sg13_hv_nmos of 288 fingers of 80 x 2 um (about 200 pF) behind a 2.5 ohm rppd
+of nine 20 x 1.5 um strips, is drawn by `layout/decap.tcl` below the bias. The line pads,
+schematic models outside the core, are 8.3 um (base) and 6.8 um (collector) squares, trimmed for
+the package network. The core is 504 by 343.3 um (173,023 um2) and is built by `make layout` into
+`build/layout/fretap_core.gds`. No GDS is committed. The picture is written by `make plots`.
 
 ![Layout of fretap_core](doc/layout.png)
 
 ## 6 Open items and listed misses
 
 `signoff/pending` lists every row that is not met, with its best figure. Every row of the
-specification is met, so the list holds only the project's own design targets that were missed
-(ripple of 1.5 dB at every corner, NF of 7 dB at ss_hot, the bypass corner of Rt) and the ripple
-over mismatch at ss_cold, which was run outside CI (`runs/mismatch_corners.md`). The pytest suite
-holds one listed miss, marked as an expected failure: `tests/test_tone.py::test_coarse_uneven_grid`
-reads a tone 0.7 % low at 30 samples a period, so the transient benches force at least 100
-samples a period.
+specification is met. The list holds the project's row supply_peak, open and out of reach, and
+two of the project's own design targets, the bypass corner of Rt and an NF of 7 dB at ss_hot. The
+latest run gives 6.90 dB at ss_hot, which meets that target, while the list still carries an
+earlier 7.05 dB. `runs/mismatch_corners.md` holds a mismatch run at the outer corners, outside CI,
+made before the line pads were retrimmed for the package network. The pytest suite holds one
+listed miss, marked as an expected failure: `tests/test_tone.py::test_coarse_uneven_grid` reads a
+tone 0.7 % low at 30 samples a period, so the transient benches force at least 100 samples a
+period.
 
-Four faults are planted: `tests/faults/end_coils_whole.patch` (the end coils of both lines at a
-whole section, caught by the ripple row), `tests/faults/q2_four_emitters.patch` (Q2 of every
-cell drawn from the four-emitter npn13G2 cell, in schematic and layout alike, caught by the
-model's p1db row) and `tests/faults/emitter_strips_narrow.patch` (Re1 and Re2 drawn as 0.5 um
-strips of the same resistance, with one contact an end, caught by the contact_current row) in
-`signoff/fretap.toml`, and `tests/faults/re2_strip_missing.patch` (Re2 drawn with nine of its
-ten strips, caught by lvs) in `signoff/fretap_core.toml`.
+Five faults are planted. `signoff/fretap.toml` holds `tests/faults/end_coils_whole.patch` (the end
+coils of both lines at a whole section, caught by the ripple row),
+`tests/faults/q2_four_emitters.patch` (Q2 of every cell drawn from the four-emitter npn13G2 cell,
+in schematic and layout alike, caught by the model's p1db row),
+`tests/faults/emitter_strips_narrow.patch` (Re1 and Re2 drawn as 0.5 um strips of the same
+resistance, with one contact an end, caught by the contact_current row) and
+`tests/faults/decap_undamped.patch` (the decoupling without its damping resistor, caught by the
+supply_tank row). `signoff/fretap_core.toml` holds `tests/faults/re2_strip_missing.patch` (Re2
+drawn with nine of its ten strips, caught by lvs).
 
 Design failures and their fixes are kept in `doc/design_notes.rst`, the review findings with their
 coverage in `doc/design_review.rst`, and the crossings of the corners in `runs/crossings.md`.
