@@ -6,26 +6,26 @@ marked as a miss.
 
 | Corner | Figure | Model | Transistors | Difference | Tolerance | Result |
 |---|---|---|---|---|---|---|
-| tt | S21 at 10 GHz | 18.26 dB | 18.25 dB | +0.01 dB | 1 dB | agrees |
-| tt | Largest S21 difference, 1 to 16 GHz | - | - | +0.01 dB | 1 dB | agrees |
-| tt | Noise figure at 8 GHz | 5.82 dB | 5.82 dB | -0.00 dB | 0.5 dB | agrees |
-| tt | Output P1dB at 8 GHz | 8.55 dBm | 8.33 dBm | +0.22 dB | 1 dB | agrees |
-| ss_hot | S21 at 10 GHz | 14.61 dB | 14.61 dB | +0.01 dB | 1 dB | agrees |
-| ss_hot | Largest S21 difference, 1 to 16 GHz | - | - | +0.01 dB | 1 dB | agrees |
-| ss_hot | Noise figure at 8 GHz | 7.43 dB | 7.43 dB | -0.00 dB | 0.5 dB | agrees |
-| ss_hot | Output P1dB at 8 GHz | 7.09 dBm | 7.03 dBm | +0.06 dB | 1 dB | agrees |
-| ss_cold | S21 at 10 GHz | 15.90 dB | 15.90 dB | +0.00 dB | 1 dB | agrees |
+| tt | S21 at 10 GHz | 19.13 dB | 19.13 dB | +0.00 dB | 1 dB | agrees |
+| tt | Largest S21 difference, 1 to 16 GHz | - | - | +0.00 dB | 1 dB | agrees |
+| tt | Noise figure at 8 GHz | 5.47 dB | 5.47 dB | -0.00 dB | 0.5 dB | agrees |
+| tt | Output P1dB at 8 GHz | 8.58 dBm | 8.41 dBm | +0.17 dB | 1 dB | agrees |
+| ss_hot | S21 at 10 GHz | 15.67 dB | 15.66 dB | +0.00 dB | 1 dB | agrees |
+| ss_hot | Largest S21 difference, 1 to 16 GHz | - | - | +0.00 dB | 1 dB | agrees |
+| ss_hot | Noise figure at 8 GHz | 6.90 dB | 6.90 dB | -0.00 dB | 0.5 dB | agrees |
+| ss_hot | Output P1dB at 8 GHz | 7.39 dBm | 7.24 dBm | +0.15 dB | 1 dB | agrees |
+| ss_cold | S21 at 10 GHz | 16.99 dB | 16.99 dB | +0.00 dB | 1 dB | agrees |
 | ss_cold | Largest S21 difference, 1 to 16 GHz | - | - | +0.00 dB | 1 dB | agrees |
-| ss_cold | Noise figure at 8 GHz | 6.25 dB | 6.25 dB | -0.00 dB | 0.5 dB | agrees |
-| ss_cold | Output P1dB at 8 GHz | 6.22 dBm | 5.98 dBm | +0.24 dB | 1 dB | agrees |
-| ff_hot | S21 at 10 GHz | 20.18 dB | 20.17 dB | +0.01 dB | 1 dB | agrees |
+| ss_cold | Noise figure at 8 GHz | 5.74 dB | 5.74 dB | -0.00 dB | 0.5 dB | agrees |
+| ss_cold | Output P1dB at 8 GHz | 6.18 dBm | 5.94 dBm | +0.24 dB | 1 dB | agrees |
+| ff_hot | S21 at 10 GHz | 20.83 dB | 20.83 dB | +0.01 dB | 1 dB | agrees |
 | ff_hot | Largest S21 difference, 1 to 16 GHz | - | - | +0.01 dB | 1 dB | agrees |
-| ff_hot | Noise figure at 8 GHz | 5.87 dB | 5.87 dB | -0.00 dB | 0.5 dB | agrees |
-| ff_hot | Output P1dB at 8 GHz | 9.22 dBm | 9.10 dBm | +0.12 dB | 1 dB | agrees |
-| ff_cold | S21 at 10 GHz | 21.80 dB | 21.79 dB | +0.01 dB | 1 dB | agrees |
-| ff_cold | Largest S21 difference, 1 to 16 GHz | - | - | +0.01 dB | 1 dB | agrees |
-| ff_cold | Noise figure at 8 GHz | 4.77 dB | 4.77 dB | -0.00 dB | 0.5 dB | agrees |
-| ff_cold | Output P1dB at 8 GHz | 9.73 dBm | 9.46 dBm | +0.27 dB | 1 dB | agrees |
+| ff_hot | Noise figure at 8 GHz | 5.62 dB | 5.62 dB | -0.00 dB | 0.5 dB | agrees |
+| ff_hot | Output P1dB at 8 GHz | 9.57 dBm | 9.43 dBm | +0.13 dB | 1 dB | agrees |
+| ff_cold | S21 at 10 GHz | 22.48 dB | 22.48 dB | +0.00 dB | 1 dB | agrees |
+| ff_cold | Largest S21 difference, 1 to 16 GHz | - | - | +0.00 dB | 1 dB | agrees |
+| ff_cold | Noise figure at 8 GHz | 4.55 dB | 4.55 dB | -0.00 dB | 0.5 dB | agrees |
+| ff_cold | Output P1dB at 8 GHz | 9.75 dBm | 9.54 dBm | +0.21 dB | 1 dB | agrees |
 
 ## Worst by figure
 
@@ -34,6 +34,6 @@ marked as a miss.
 | S21 at 10 GHz | ff_hot | +0.01 dB |
 | Largest S21 difference, 1 to 16 GHz | ff_hot | +0.01 dB |
 | Noise figure at 8 GHz | ss_cold | -0.00 dB |
-| Output P1dB at 8 GHz | ff_cold | +0.27 dB |
+| Output P1dB at 8 GHz | ss_cold | +0.24 dB |
 
 Misses: none.
