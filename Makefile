@@ -150,6 +150,7 @@ characteristics: venv
 	$(VENV)/bin/python -m fretap.characteristics $(RUN)/values.csv \
 	    --config signoff/fretap.toml --command "$(RUN_NAME)" \
 	    --source cell_y=schematic --source bvcer=schematic --source coil_q=schematic \
+	    --source leakage=schematic \
 	    --output doc/characteristics.rst
 
 # The model against the transistor benches at the five corners, from the same run

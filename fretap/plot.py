@@ -146,9 +146,13 @@ def compression_sweep(powers):
     return Sweep(powers[:, 0], powers[:, 1], p1db_in, p1db_out)
 
 
-def eye_curves(response, bits):
-    """(time from the best instant in ps, normalised traces, opening) of an eye."""
-    opening, instant = link.eye_opening(response, bits)
+def eye_curves(response, bits, step=None):
+    """(time from the best instant in ps, normalised traces, opening) of an eye.
+
+    The opening is over step where one is given, else over the measured step;
+    the traces are drawn over the measured step either way.
+    """
+    opening, instant = link.eye_opening(response, bits, step)
     offsets, traces = link.eye_traces(response, bits, instant)
     return offsets * link.BIT_TIME * 1e12, traces, opening
 
@@ -325,7 +329,8 @@ def plot_eye(eyes, path, title, run_text=""):
     for index, (name, (time_ps, traces, opening)) in enumerate(eyes.items()):
         colour = colours.get(name, f"C{index}")
         axis.plot(time_ps, traces.T, color=colour, linewidth=0.5, alpha=0.25)
-        axis.plot([], [], color=colour, label=f"{name}, opening {opening:.3f}")
+        basis = "ideal" if name == "linear" else "measured"
+        axis.plot([], [], color=colour, label=f"{name}, opening {opening:.3f} over the {basis} step")
     axis.axvline(0.0, color="k", linewidth=0.8, linestyle=":")
     for level in (0.0, 1.0):
         axis.axhline(level, color="k", linewidth=0.5, linestyle="--")
@@ -420,7 +425,7 @@ def _eye(arguments):
     network = read_network(arguments.file)
     link.check_grid(network, *link.EYE_BAND, "the eye")
     link.check_forward(network)
-    eyes = {"linear": eye_curves(*link.linear_response(network))}
+    eyes = {"linear": eye_curves(*link.linear_response(network), link.ideal_step(network))}
     if arguments.record:
         if arguments.start is None or arguments.stop is None:
             raise FigureError("a record needs --start and --stop")

@@ -235,6 +235,16 @@ def test_eye_curves_of_the_ideal_source(tmp_path):
     assert centre == pytest.approx(np.tile(link.prbs7(), 2))
 
 
+def test_eye_curves_over_a_given_step(tmp_path):
+    # The same record read over a step twice its own opens half as far
+    path = tmp_path / "source.txt"
+    source_record(path, 3)
+    response, bits = link.read_record(str(path), 0.5e-9, 0.5e-9 + 2 * 127 * link.BIT_TIME)
+    _, traces, opening = plot.eye_curves(response, bits, 2.0)
+    assert opening == pytest.approx(0.5)
+    assert traces[:, traces.shape[1] // 2] == pytest.approx(np.tile(link.prbs7(), 2))
+
+
 def test_eye_plot_with_and_without_a_record(tmp_path):
     record = tmp_path / "source.txt"
     source_record(record, 3)
