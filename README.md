@@ -181,10 +181,10 @@ the package network. The core is 504 by 343.3 um (173,023 um2) and is built by `
 
 `signoff/pending` lists every row that is not met, with its best figure. Every row of the
 specification is met. The list holds the project's row supply_peak, open and out of reach, and
-two of the project's own design targets, the bypass corner of Rt and an NF of 7 dB at ss_hot. The
-latest run gives 6.90 dB at ss_hot, which meets that target, while the list still carries an
-earlier 7.05 dB. `runs/mismatch_corners.md` holds a mismatch run at the outer corners, outside CI,
-made before the line pads were retrimmed for the package network. The pytest suite holds one
+one of the project's own design targets, the bypass corner of Rt. The design target of 7 dB of NF
+at ss_hot is met (6.90 dB in the same run) and has left the list. `runs/mismatch_corners.md` holds
+the S-parameter bench over the 30 seeds at the four outer corners, outside CI, on the current
+core: every seed holds 2 dB of ripple (largest 1.87 dB at ff_hot). The pytest suite holds one
 listed miss, marked as an expected failure: `tests/test_tone.py::test_coarse_uneven_grid` reads a
 tone 0.7 % low at 30 samples a period, so the transient benches force at least 100 samples a
 period.
