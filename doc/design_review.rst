@@ -233,6 +233,7 @@ The findings and their coverage are listed in the following table.
        supply-to-output gain printed at every corner, and the supply ripple that a user can
        allow given in the datasheet. The peak below 100 MHz is set by the supply's source
        impedance and stays, so the differential version, where it is common mode, is the cure.
+       The four blocks were later replaced by the damped decoupling of R35.
      - Bench ``supply`` (supply_gain_db at every corner, printed, no row). The differential
        version's supply row is not built yet.
    * - R30
