@@ -370,8 +370,11 @@ def large_signal(core, parameters, amplifier, folder):
     tone = [(F_LARGE, {tap: drive for tap, (drive, _) in drives.items()})]
     # The decoupling sits across the ideal supply here, so its MOS capacitor
     # is left out; its 288 fingers stalled the first time steps
+    extracted = os.environ.get("SIGNOFF_NETLIST")
+    if not extracted or not os.path.isfile(extracted):
+        raise FigureError(f"SIGNOFF_NETLIST names no file ({extracted!r})")
     netlist = os.path.join(folder, "cells_large.spice")
-    with open(os.environ.get("SIGNOFF_NETLIST", ""), encoding="utf-8") as source:
+    with open(extracted, encoding="utf-8") as source:
         text = blocks.without_supply_capacitors(source.read())
     with open(netlist, "w", encoding="utf-8") as target:
         target.write(text)
