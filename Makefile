@@ -5,10 +5,11 @@ SHELL   := /bin/bash
 PYTHON  ?= /usr/bin/python3
 VENV    := build/venv
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES  := gain_cell bias decap coil termination
+LEAVES  := gain_cell reference replica decap coil termination
 BENCHES := sparam sparam_package noise tran startup compression cell_y bvcer coil_q ratings supply leakage
+CORE_LEAVES := gain_cell reference replica decap
 NETLISTS = $(LEAVES:%=build/netlist/%.spice) build/netlist/fretap_core.spice \
-           build/netlist/passives.spice
+           build/netlist/fretap_diff_core.spice build/netlist/passives.spice
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem comments out the top cell's .subckt and .ends lines; an include needs them
@@ -39,13 +40,12 @@ build/netlist/coil.spice: cells/coil.sch
 	sed -i 's/^\*\*\.subckt coil a b$$/**.subckt coil a b l=0.625n/' $@
 	@grep -q '^\*\*\.subckt coil a b l=' $@ || { echo "$@: no .subckt coil"; rm -f $@; exit 1; }
 
-# The core's schematic for lvs and simulation: the leaves with their .subckt
+# Each core's schematic for lvs and simulation: the leaves with their .subckt
 # lines restored, then the hand-written core
-build/netlist/fretap_core.spice: build/netlist/gain_cell.spice build/netlist/bias.spice \
-                                 build/netlist/decap.spice spice/fretap_core.spice
-	$(RESTORE_SUBCKT) build/netlist/gain_cell.spice build/netlist/bias.spice \
-	    build/netlist/decap.spice > $@
-	cat spice/fretap_core.spice >> $@
+build/netlist/fretap_core.spice build/netlist/fretap_diff_core.spice: build/netlist/%.spice: \
+        $(CORE_LEAVES:%=build/netlist/%.spice) spice/%.spice
+	$(RESTORE_SUBCKT) $(CORE_LEAVES:%=build/netlist/%.spice) > $@
+	cat spice/$*.spice >> $@
 
 # Coils and terminations for the drawn core's own configuration
 build/netlist/passives.spice: build/netlist/coil.spice build/netlist/termination.spice

@@ -24,7 +24,8 @@ rload load 0 50
 * Sense copies, one for each strip geometry
 * ------------------------------------------------------------------------------
 * Each strip's current is its voltage over a copy's resistance at the same
-* corner. Keep the geometries equal to cells/gain_cell.sch and cells/bias.sch.
+* corner. Keep the geometries equal to cells/gain_cell.sch, cells/reference.sch,
+* cells/replica.sch and Rline in spice/fretap_core.spice.
 vsr1   sr1 0 0.3
 xsr1   sr1 0 0 rppd w=12e-6 l=2.21e-6 m=1 b=0
 vsre1  sre1 0 0.05

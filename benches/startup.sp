@@ -37,7 +37,7 @@ rldfast  loadfast 0 50
 * ------------------------------------------------------------------------------
 * The reference current is read as the voltage across its source resistor
 * (rppd, 1 x 10 um) over this copy's resistance at the same corner. Keep the
-* geometry equal to the resistor in cells/bias.sch.
+* geometry equal to the resistor in cells/reference.sch.
 vsense   sense 0 0.14
 xrsense  sense 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 

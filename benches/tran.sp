@@ -33,7 +33,7 @@ rtick tick 0 1k
 * ------------------------------------------------------------------------------
 * The reference current and Ic1 are read as voltages across Rs and R1 over
 * these copies' resistance at the same corner. Keep their geometry equal to
-* Rs in cells/bias.sch and R1 in cells/gain_cell.sch.
+* Rs in cells/reference.sch and R1 in cells/gain_cell.sch.
 vsrs  srs 0 0.14
 xsrs  srs 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 vsr1  sr1 0 0.3

@@ -198,7 +198,7 @@ def main(argv=None):
     parser.add_argument("--straps", required=True, help="straps.csv from layout/contacts.py")
     parser.add_argument("--netlist", required=True, help="netlisted gain cell, for Nx of Q1 and Q2")
     parser.add_argument("--bias-netlist", required=True,
-                        help="netlisted bias leaf, for Nx of the replicas Q1r and Q2r")
+                        help="netlisted replica leaf, for Nx of Q1r and Q2r")
     parser.add_argument("--temp", required=True, help="ambient temperature in C")
     arguments = parser.parse_args(argv)
 

@@ -14,6 +14,11 @@
 .param lcoll_out = 0.118n
 .param lpeak     = 0.380n
 
+* Line pads, MIM squares, trimmed with the package network and the damped
+* decoupling to balance the slow and fast corners' tilts
+.param wpad_base = 8.3e-6
+.param wpad_coll = 6.8e-6
+
 .subckt fretap in out vdd vss
 
 * Input DC block, three 75 x 75 um MIM
@@ -44,12 +49,11 @@ xlp1 x1_1 l2_1  coil l={lpeak}
 xlp2 x1_2 l2_2  coil l={lpeak}
 xlp3 x1_3 l2_3  coil l={lpeak}
 
-* Line pads, trimmed with the package network and the damped decoupling to
-* balance the slow and fast corners' tilts
-xpb1 b1_1 vss cap_cmim w=8.3e-6 l=8.3e-6 m=1
-xpb2 b1_2 vss cap_cmim w=8.3e-6 l=8.3e-6 m=1
-xpb3 b1_3 vss cap_cmim w=8.3e-6 l=8.3e-6 m=1
-xpc1 c2_1 vss cap_cmim w=6.8e-6 l=6.8e-6 m=1
-xpc2 c2_2 vss cap_cmim w=6.8e-6 l=6.8e-6 m=1
-xpc3 c2_3 vss cap_cmim w=6.8e-6 l=6.8e-6 m=1
+* Line pads
+xpb1 b1_1 vss cap_cmim w={wpad_base} l={wpad_base} m=1
+xpb2 b1_2 vss cap_cmim w={wpad_base} l={wpad_base} m=1
+xpb3 b1_3 vss cap_cmim w={wpad_base} l={wpad_base} m=1
+xpc1 c2_1 vss cap_cmim w={wpad_coll} l={wpad_coll} m=1
+xpc2 c2_2 vss cap_cmim w={wpad_coll} l={wpad_coll} m=1
+xpc3 c2_3 vss cap_cmim w={wpad_coll} l={wpad_coll} m=1
 .ends fretap

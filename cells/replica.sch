@@ -4,68 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch    Constant-gm reference and replica diodes} 40 -1560 0 0 0.5 0.5 {}
+T {replica.sch    One PMOS feed pair and the replica diodes Q1r and Q2r} 40 -1560 0 0 0.5 0.5 {}
 T {Ports} 40 -1500 0 0 0.3 0.3 {}
-C {devices/iopin.sym} 60 -1460 0 0 {name=p1 lab=vb1}
-C {devices/iopin.sym} 60 -1430 0 0 {name=p2 lab=vb2}
-C {devices/iopin.sym} 60 -1400 0 0 {name=p3 lab=vline}
+C {devices/iopin.sym} 60 -1460 0 0 {name=p1 lab=pbias}
+C {devices/iopin.sym} 60 -1430 0 0 {name=p2 lab=vb1}
+C {devices/iopin.sym} 60 -1400 0 0 {name=p3 lab=vb2}
 C {devices/iopin.sym} 60 -1370 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 60 -1340 0 0 {name=p5 lab=vss}
-T {Constant-gm reference} 300 -1500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1400 0 0 {name=M1 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=14.56p ad=12.16p ps=83.64u pd=67.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -1430 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 380 -1400 0 0 {name=l2 lab=pbias}
-C {devices/lab_pin.sym} 420 -1370 0 0 {name=l3 lab=pbias}
-C {devices/lab_pin.sym} 420 -1400 0 0 {name=l4 lab=vdd}
-T {mirror top, 8 um fingers shared by every copy} 450 -1415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1250 0 0 {name=M2 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=14.56p ad=12.16p ps=83.64u pd=67.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -1280 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 380 -1250 0 0 {name=l6 lab=pbias}
-C {devices/lab_pin.sym} 420 -1220 0 0 {name=l7 lab=nbias}
-C {devices/lab_pin.sym} 420 -1250 0 0 {name=l8 lab=vdd}
-T {equal to M1, 1:1 loop} 450 -1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1100 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=7.28p ad=6.08p ps=43.64u pd=35.04u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -1130 0 0 {name=l9 lab=pbias}
-C {devices/lab_pin.sym} 380 -1100 0 0 {name=l10 lab=nbias}
-C {devices/lab_pin.sym} 420 -1070 0 0 {name=l11 lab=rsource}
-C {devices/lab_pin.sym} 420 -1100 0 0 {name=l12 lab=vss}
-T {four times M4, sets gm = 1 / Rs} 450 -1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -950 0 0 {name=M4 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -980 0 0 {name=l13 lab=nbias}
-C {devices/lab_pin.sym} 380 -950 0 0 {name=l14 lab=nbias}
-C {devices/lab_pin.sym} 420 -920 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 420 -950 0 0 {name=l16 lab=vss}
-T {diode, 2 um long against channel-length modulation} 450 -965 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -800 0 0 {name=Rs w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 420 -830 0 0 {name=l17 lab=rsource}
-C {devices/lab_pin.sym} 420 -770 0 0 {name=l18 lab=vss}
-T {about 2.6 kohm, 52 uA at tt} 450 -815 0 0 0.2 0.2 {}
-T {Start-up} 300 -660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -580 0 0 {name=M5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -610 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 380 -580 0 0 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 420 -550 0 0 {name=l21 lab=kick}
-C {devices/lab_pin.sym} 420 -580 0 0 {name=l22 lab=vdd}
-T {long pull-up, under 1 uA once started} 450 -595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -430 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -460 0 0 {name=l23 lab=kick}
-C {devices/lab_pin.sym} 380 -430 0 0 {name=l24 lab=nbias}
-C {devices/lab_pin.sym} 420 -400 0 0 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 420 -430 0 0 {name=l26 lab=vss}
-T {pulls kick low once nbias is up} 450 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -280 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -310 0 0 {name=l27 lab=pbias}
-C {devices/lab_pin.sym} 380 -280 0 0 {name=l28 lab=kick}
-C {devices/lab_pin.sym} 420 -250 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 420 -280 0 0 {name=l30 lab=vss}
-T {pulls pbias low while the loop sits at zero} 450 -295 0 0 0.2 0.2 {}
 T {Replica feeds} 900 -1500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1400 0 0 {name=M8 l=1u w=1520u ng=190 m=1 model=sg13_lv_pmos spiceprefix=X as=291.2p ad=288.8p ps=1608.8u pd=1592.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -138,23 +83,6 @@ C {devices/lab_pin.sym} 1910 -690 0 0 {name=l136 lab=rb1_14}
 C {sg13g2_pr/rppd.sym} 1980 -720 0 0 {name=Rb1r15 w=1e-6 l=1.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1980 -750 0 0 {name=l137 lab=rb1_14}
 C {devices/lab_pin.sym} 1980 -690 0 0 {name=l138 lab=b1r}
-C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=Cv1a model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -630 0 0 {name=l69 lab=vb1}
-C {devices/lab_pin.sym} 1000 -570 0 0 {name=l70 lab=vss}
-T {vb1 bypass, 5.4 pF behind Rline} 1030 -615 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1070 -600 0 0 {name=Cv1b model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1070 -630 0 0 {name=l71 lab=vb1}
-C {devices/lab_pin.sym} 1070 -570 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1140 -600 0 0 {name=Cv1c model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -630 0 0 {name=l73 lab=vb1}
-C {devices/lab_pin.sym} 1140 -570 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1210 -600 0 0 {name=Cv1d model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1210 -630 0 0 {name=l75 lab=vb1}
-C {devices/lab_pin.sym} 1210 -570 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 -480 0 0 {name=Rline w=1e-6 l=1.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 -510 0 0 {name=l77 lab=vb1}
-C {devices/lab_pin.sym} 1000 -450 0 0 {name=l78 lab=vline}
-T {about 450 ohm, no capacitor at vline} 1030 -495 0 0 0.2 0.2 {}
 T {Replica Q2r, a tenth of Q2} 2200 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2300 -1000 0 0 {name=Q2r model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2320 -1030 0 0 {name=l79 lab=vb2}
@@ -227,16 +155,3 @@ C {devices/lab_pin.sym} 3560 -690 0 0 {name=l122 lab=rb2_19}
 C {sg13g2_pr/rppd.sym} 3630 -720 0 0 {name=Rb2r20 w=4e-6 l=0.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3630 -750 0 0 {name=l123 lab=rb2_19}
 C {devices/lab_pin.sym} 3630 -690 0 0 {name=l124 lab=b2r}
-C {sg13g2_pr/cap_cmim.sym} 2300 -600 0 0 {name=Cv2a model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -630 0 0 {name=l125 lab=vb2}
-C {devices/lab_pin.sym} 2300 -570 0 0 {name=l126 lab=vss}
-T {vb2 bypass, 5.4 pF} 2330 -615 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2370 -600 0 0 {name=Cv2b model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2370 -630 0 0 {name=l127 lab=vb2}
-C {devices/lab_pin.sym} 2370 -570 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2440 -600 0 0 {name=Cv2c model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2440 -630 0 0 {name=l129 lab=vb2}
-C {devices/lab_pin.sym} 2440 -570 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2510 -600 0 0 {name=Cv2d model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2510 -630 0 0 {name=l131 lab=vb2}
-C {devices/lab_pin.sym} 2510 -570 0 0 {name=l132 lab=vss}
