@@ -36,7 +36,7 @@ rtick tick 0 1k
 
 .control
 * The core is simulated as extracted, a flat netlist whose inner nets and
-* devices take flat names (xbias/rsource becomes xbias_rsource)
+* devices take flat names (xref/rsource becomes xref_rsource)
 save v(load) v(src)
 + v(xdut.c2_1) v(xdut.c2_2) v(xdut.c2_3)
 + v(xdut.xcore.xcell1_e2) v(xdut.xcore.xcell2_e2) v(xdut.xcore.xcell3_e2)

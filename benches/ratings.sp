@@ -44,8 +44,8 @@ xsrs   srs 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 * flat names (xcell1/e1 becomes xcell1_e1)
 save i(vsup) i(vvdd) i(vvss) i(vsr1) i(vsre1) i(vsre2) i(vsrt) i(vsrl) i(vsrs)
 + v(vddcore) v(xdut.vline) v(xdut.xcore.vb1) v(xdut.xcore.vb2)
-+ v(xdut.xcore.xbias_rsource) v(xdut.xcore.xbias_e1r) v(xdut.xcore.xbias_e2r)
-+ v(xdut.xcore.xbias_b1r) v(xdut.xcore.xbias_b2r)
++ v(xdut.xcore.xref_rsource) v(xdut.xcore.xrep_e1r) v(xdut.xcore.xrep_e2r)
++ v(xdut.xcore.xrep_b1r) v(xdut.xcore.xrep_b2r)
 + v(xdut.x1_1) v(xdut.x1_2) v(xdut.x1_3) v(xdut.c2_1) v(xdut.c2_2) v(xdut.c2_3)
 + v(xdut.xlc1.n) v(xdut.xlc2.n) v(xdut.xlc3.n)
 + v(xdut.xcore.xcell1_e1) v(xdut.xcore.xcell2_e1) v(xdut.xcore.xcell3_e1)
@@ -75,11 +75,11 @@ meas tran rs_ohm  avg rs from=3.5u to=3.99u
 meas tran vb1_v   avg v(xdut.xcore.vb1) from=3.5u to=3.99u
 meas tran vb2_v   avg v(xdut.xcore.vb2) from=3.5u to=3.99u
 meas tran vline_v avg v(xdut.vline) from=3.5u to=3.99u
-meas tran rsrc_v  avg v(xdut.xcore.xbias_rsource) from=3.5u to=3.99u
-meas tran e1r_v   avg v(xdut.xcore.xbias_e1r) from=3.5u to=3.99u
-meas tran e2r_v   avg v(xdut.xcore.xbias_e2r) from=3.5u to=3.99u
-meas tran b1r_v   avg v(xdut.xcore.xbias_b1r) from=3.5u to=3.99u
-meas tran b2r_v   avg v(xdut.xcore.xbias_b2r) from=3.5u to=3.99u
+meas tran rsrc_v  avg v(xdut.xcore.xref_rsource) from=3.5u to=3.99u
+meas tran e1r_v   avg v(xdut.xcore.xrep_e1r) from=3.5u to=3.99u
+meas tran e2r_v   avg v(xdut.xcore.xrep_e2r) from=3.5u to=3.99u
+meas tran b1r_v   avg v(xdut.xcore.xrep_b1r) from=3.5u to=3.99u
+meas tran b2r_v   avg v(xdut.xcore.xrep_b2r) from=3.5u to=3.99u
 meas tran x1_1_v  avg v(xdut.x1_1) from=3.5u to=3.99u
 meas tran x1_2_v  avg v(xdut.x1_2) from=3.5u to=3.99u
 meas tran x1_3_v  avg v(xdut.x1_3) from=3.5u to=3.99u

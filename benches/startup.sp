@@ -43,16 +43,16 @@ xrsense  sense 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 
 .control
 * The core is simulated as extracted, a flat netlist whose inner nets and
-* devices take flat names (xbias/rsource becomes xbias_rsource)
+* devices take flat names (xref/rsource becomes xref_rsource)
 save i(vslow) i(vfast) i(vsense) i(vteeslow) i(vteefast)
-+ v(xslow.xcore.xbias_rsource) v(xfast.xcore.xbias_rsource)
++ v(xslow.xcore.xref_rsource) v(xfast.xcore.xref_rsource)
 + v(xslow.xcore.vb1) v(xfast.xcore.vb1) v(xslow.xcore.vb2) v(xfast.xcore.vb2)
 tran 10n 150u 0 500n uic
 
 * Settled values over the last 10 us, peak over the whole run
 let rsense = -0.14 / i(vsense)
-let islow = v(xslow.xcore.xbias_rsource) / rsense
-let ifast = v(xfast.xcore.xbias_rsource) / rsense
+let islow = v(xslow.xcore.xref_rsource) / rsense
+let ifast = v(xfast.xcore.xref_rsource) / rsense
 let supply = -i(vfast)
 meas tran iref_slow      avg islow  from=140u to=150u
 meas tran iref_fast      avg ifast  from=140u to=150u

@@ -41,8 +41,8 @@ xsr1  sr1 0 0 rppd w=12e-6 l=2.21e-6 m=1 b=0
 
 .control
 * The core is simulated as extracted, a flat netlist whose inner nets and
-* devices take flat names (xbias/rsource becomes xbias_rsource)
-save v(load) v(src) v(vdd) i(vsup) i(vsrs) i(vsr1) v(xdut.xcore.xbias_rsource)
+* devices take flat names (xref/rsource becomes xref_rsource)
+save v(load) v(src) v(vdd) i(vsup) i(vsrs) i(vsr1) v(xdut.xcore.xref_rsource)
 + v(xdut.x1_1) v(xdut.x1_2) v(xdut.x1_3)
 + v(xdut.c2_1) v(xdut.c2_2) v(xdut.c2_3) v(xdut.xlc1.n) v(xdut.xlc2.n) v(xdut.xlc3.n)
 tran 1n 4.004u 0 10n
@@ -50,7 +50,7 @@ tran 1n 4.004u 0 10n
 * Idle values over the last 0.5 us before the tone
 let rs = -0.14 / i(vsrs)
 let r1 = -0.3 / i(vsr1)
-let iref = v(xdut.xcore.xbias_rsource) / rs
+let iref = v(xdut.xcore.xref_rsource) / rs
 let supply = -v(vdd) * i(vsup)
 let ic1_1 = (v(vdd) - v(xdut.x1_1)) / r1
 let ic1_2 = (v(vdd) - v(xdut.x1_2)) / r1
