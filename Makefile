@@ -14,7 +14,8 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem comments out the top cell's .subckt and .ends lines; an include needs them
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
-LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias.tcl layout/decap.tcl
+LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias_common.tcl layout/reference.tcl \
+            layout/replica.tcl layout/decap.tcl
 
 .PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye package clean
 

@@ -23,7 +23,7 @@ array set decap_size {
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-# Grid rounding and painting are bias.tcl's, which is sourced first
+# Grid rounding and painting are bias_common.tcl's, which is sourced first
 
 # Metals from level from to level to over one box, with every via between
 proc decap_stack {from to x1 y1 x2 y2} {

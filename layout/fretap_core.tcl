@@ -4,7 +4,9 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fretap_core.tcl
 source layout/gain_cell.tcl
-source layout/bias.tcl
+source layout/bias_common.tcl
+source layout/reference.tcl
+source layout/replica.tcl
 source layout/decap.tcl
 
 set core_gap 10
@@ -14,18 +16,20 @@ set core_out build/layout/fretap_core_magic.gds
 # Blocks
 # ------------------------------------------------------------------------------
 gain_cell_draw gain_cell
-bias_draw bias
+reference_draw reference
+replica_draw replica
+bias_bypass_draw bias_bypass
 decap_draw decap
 
-# Bias pads and replicas in the block's own frame, from bias.tcl
-array set bias_pad {
-    vdd     {1 5}
-    vss     {183.5 187.5}
-    vb2     {196 199}
-}
-set bias_centre 185.5
-set bias_height 47.78
-set bias_vline  {39.54 40.14}
+# Bias pads and Rline's far end in the bias frame
+array set bias_pad [list \
+    vdd [list $bias_frame(vdd_left) [expr {$bias_frame(vdd_left) + 4.0}]] \
+    vss [list [expr {$bias_frame(centre) - 2.0}] [expr {$bias_frame(centre) + 2.0}]] \
+    vb2 [list [expr {$bias_frame(q2_x) - 1.5}] [expr {$bias_frame(q2_x) + 1.5}]]]
+set bias_centre $bias_frame(centre)
+set bias_height $bias_frame(height)
+set line_low [lindex [replica_chain rb1] 2]
+set bias_vline [list [expr {$line_low - 0.3}] [expr {$line_low + 0.3}]]
 
 load fretap_core
 set pitch  $gain_cell_pitch
@@ -37,10 +41,13 @@ for {set k 0} {$k < 3} {incr k} {
     gain_cell_place gain_cell [expr {$k * $pitch}] 0
 }
 
-# Bias with its replicas, at bias_centre in its own frame, under the centre cell
+# Reference, replica and bypass in the bias frame, its centre under the
+# centre cell
 set bias_x [expr {1.5 * $pitch - $bias_centre}]
 set bias_y [expr {-$core_gap - $bias_height}]
-gain_cell_place bias $bias_x $bias_y
+foreach cell {reference replica bias_bypass} {
+    gain_cell_place $cell $bias_x $bias_y
+}
 set pad_top    [expr {-$core_gap}]
 set pad_bottom [expr {$pad_top - 1.5}]
 
