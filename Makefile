@@ -14,8 +14,8 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem comments out the top cell's .subckt and .ends lines; an include needs them
 RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
-LAYOUT   := layout/fretap_core.tcl layout/gain_cell.tcl layout/bias_common.tcl layout/reference.tcl \
-            layout/replica.tcl layout/decap.tcl
+LAYOUT   := layout/gain_cell.tcl layout/bias_common.tcl layout/reference.tcl layout/replica.tcl \
+            layout/decap.tcl
 
 .PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye package clean
 
@@ -53,25 +53,30 @@ build/netlist/passives.spice: build/netlist/coil.spice build/netlist/termination
 	$(RESTORE_SUBCKT) $^ > $@
 
 # ------------------------------------------------------------------------------
-# Layout of the core
+# Layout of the cores
 # ------------------------------------------------------------------------------
-layout: build/layout/fretap_core.gds build/layout/contacts.csv
+CORE_GDS := build/layout/fretap_core.gds build/layout/fretap_diff_core.gds
+
+layout: $(CORE_GDS) build/layout/contacts.csv build/layout/diff/contacts.csv
 
 build/layout/npn13G2_nx1.gds: layout/npn.py
 	@mkdir -p $(@D)
 	klayout -zz -r layout/npn.py -rd out=build/layout
 
-# Magic writes no EXTBlock over rppd, so extblock.py adds it to the final GDS
-build/layout/fretap_core_magic.gds: $(LAYOUT) build/layout/npn13G2_nx1.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fretap_core.tcl > build/layout/magic.log 2>&1
-	@test -s $@ || { echo "$@: not written, see build/layout/magic.log"; exit 1; }
+$(CORE_GDS:.gds=_magic.gds): build/layout/%_magic.gds: layout/%.tcl $(LAYOUT) build/layout/npn13G2_nx1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$@: not written, see build/layout/$*.log"; exit 1; }
 
-build/layout/fretap_core.gds: build/layout/fretap_core_magic.gds layout/extblock.py
+# Magic writes no EXTBlock over rppd, so extblock.py adds it to the final GDS
+$(CORE_GDS): build/layout/%.gds: build/layout/%_magic.gds layout/extblock.py
 	klayout -zz -r layout/extblock.py -rd source=$< -rd target=$@
 
 # Contacts of every resistor cell and the supply straps' widths, for the
 # ratings bench; straps.csv is written beside contacts.csv
 build/layout/contacts.csv: build/layout/fretap_core.gds layout/contacts.py
+	klayout -zz -r layout/contacts.py -rd gds=$< -rd out=$(@D)
+
+build/layout/diff/contacts.csv: build/layout/fretap_diff_core.gds layout/contacts.py
 	klayout -zz -r layout/contacts.py -rd gds=$< -rd out=$(@D)
 
 # ------------------------------------------------------------------------------
@@ -146,6 +151,7 @@ plots: venv layout
 	    --output doc/supply.png --title "Fretap gain from a vdd ripple to the output, extracted core" \
 	    --run "$(RUN_NAME)"
 	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
+	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_diff_core.gds -rd png=doc/layout_diff.png
 
 characteristics: venv
 	$(VENV)/bin/python -m fretap.characteristics $(RUN)/values.csv \

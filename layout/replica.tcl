@@ -106,9 +106,10 @@ proc replica_draw {name {npn_gds ""}} {
     # vdd bus between the rows, over the well tie
     # --------------------------------------------------------------------------
     # Cuts stop 0.3 um short of reference_x, so that they keep their spacing
-    # from the reference's
+    # from the reference's. The well runs 0.31 um past the tie's end, so that
+    # a replica with no reference beside it still encloses its tie (NW.e).
     set cut_end [expr {$reference_x - 0.3}]
-    bias_paint nwell [expr {$mirror_x - 0.31}] [expr {$row_a - 0.31}] $reference_x [expr {$row_b_top + 0.31}]
+    bias_paint nwell [expr {$mirror_x - 0.31}] [expr {$row_a - 0.31}] [expr {$reference_x + 0.31}] [expr {$row_b_top + 0.31}]
     bias_paint ntap $mirror_x [expr {$bus_y - 1.2}] $reference_x [expr {$bus_y + 1.2}]
     bias_paint ntapc [expr {$mirror_x + 0.1}] [expr {$bus_y - 1.1}] $cut_end [expr {$bus_y + 1.1}]
     bias_paint {metal1 metal2} $vdd_left [expr {$bus_y - 1.7}] $reference_x [expr {$bus_y + 1.7}]
