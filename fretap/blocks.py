@@ -487,19 +487,23 @@ def admittance_lines(name, first, impedance, f_hz):
 
 
 def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, stop, save,
-                      output, reltol=1e-3, netlist=None):
+                      output, reltol=1e-3, gmin=None, netlist=None):
     """The core driven at its taps by Thevenin sources and loaded at the others.
 
     drives and loads map a tap to its source or load impedance at f_center.
     tones lists (frequency, open-circuit phasor per volt of level by tap),
-    and level is the ngspice source text of v(level). netlist replaces the
-    sign-off netlist, for a copy without the supply capacitors.
+    and level is the ngspice source text of v(level). gmin, when given, sets
+    the junctions' shunt conductance. netlist replaces the sign-off netlist,
+    for a copy without the supply capacitors.
     """
     lines = prologue("Fretap cells in place, large signal", parameters, netlist)
     # reltol 1e-3 moved P1dB by 0.004 dB and OIP3 by 0.02 dB from 1e-4 at
     # ff_hot, at 0.6 of the run time. The model reruns a deck that stalls at
     # 1e-3 with 1e-4.
-    lines += [f".options method=gear reltol={reltol:g}", ""]
+    options = f".options method=gear reltol={reltol:g}"
+    if gmin is not None:
+        options += f" gmin={gmin:g}"
+    lines += [options, ""]
     lines += core_lines(block)
     lines += [f"vlevel level 0 {level}"]
     for tap, impedance in drives.items():

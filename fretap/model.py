@@ -46,8 +46,11 @@ TONE_WINDOW     = 5e-9
 TONE_OUTPUT_DBM = -6.0
 
 # A large-signal deck that stalls on its first steps at reltol 1e-3 (seen at
-# tt with the thick-oxide decoupling) is run again at this tolerance
+# tt with the thick-oxide decoupling, and again after the bias split) is run
+# again at this tolerance with gmin raised from the default 1e-12 S. At tt the
+# stepped deck's load currents moved by 1e-5 of their value with gmin 1e-10.
 FALLBACK_RELTOL = 1e-4
+FALLBACK_GMIN   = 1e-10
 
 
 # ------------------------------------------------------------------------------
@@ -383,7 +386,7 @@ def large_signal(core, parameters, amplifier, folder):
                stop, blocks.PROBES, "stepped.txt"]
     runs = [(blocks.large_signal_deck(*stepped, netlist=netlist), "stepped")]
     fallbacks = {"stepped": blocks.large_signal_deck(*stepped, reltol=FALLBACK_RELTOL,
-                                                     netlist=netlist)}
+                                                     gmin=FALLBACK_GMIN, netlist=netlist)}
 
     # Two tones, each driven with the line's phases at its own frequency and
     # set from the small-signal gain, so both runs go at once
@@ -398,7 +401,7 @@ def large_signal(core, parameters, amplifier, folder):
                 TONE_SETTLE + TONE_WINDOW, {}, "two_tone.txt"]
     runs.append((blocks.large_signal_deck(*two_tone, netlist=netlist), "two_tone"))
     fallbacks["two_tone"] = blocks.large_signal_deck(*two_tone, reltol=FALLBACK_RELTOL,
-                                                     netlist=netlist)
+                                                     gmin=FALLBACK_GMIN, netlist=netlist)
     blocks.run_ngspice_together(runs, folder, fallbacks)
 
     time, level, currents, probes = read_record(os.path.join(folder, "stepped.txt"),

@@ -176,6 +176,22 @@ foreach {column width} {pbias_x 1.0  vb1_x 3.0  vb2_x 3.0} {
 }
 
 # ------------------------------------------------------------------------------
+# Replica probes
+# ------------------------------------------------------------------------------
+# The two replicas are interchangeable in the schematic, so lvs names none of
+# their inner nets. Labels on the core's own paint name them for the benches.
+foreach side {1 -1} replica {xrepa xrepb} {
+    foreach probe [replica_probes] {
+        lassign $probe net layer x1 y1 x2 y2
+        set box [diff_box $side [expr {$bias_x + $x1}] [expr {$bias_y + $y1}] \
+            [expr {$bias_x + $x2}] [expr {$bias_y + $y2}]]
+        gain_cell_paint $layer {*}$box
+        box values {*}$box
+        label ${replica}_$net c $layer
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Ports, labelled on the core's own paint
 # ------------------------------------------------------------------------------
 array set tab {

@@ -26,6 +26,28 @@ proc replica_chain {chain} {
     return [list $x $step $low [expr {$low + $span}]]
 }
 
+# Boxes in the bias frame on the replica's inner nets, as {net layer x1 y1 x2
+# y2}: the Metal2 from each emitter to its strip and the Metal1 from each
+# base to its chain
+proc replica_probes {} {
+    global bias_frame
+    set q_y $bias_frame(q_y)
+    set probes {}
+    foreach net {e1r e2r} q_x [list $bias_frame(q1_x) $bias_frame(q2_x)] \
+        strip_x [list [expr {$bias_frame(centre) - 5.0}] [expr {$bias_frame(centre) + 5.0}]] {
+        set x [expr {($q_x + $strip_x) / 2.0}]
+        lappend probes [list $net metal2 [expr {$x - 0.25}] [expr {$q_y - 0.25}] \
+            [expr {$x + 0.25}] [expr {$q_y + 0.25}]]
+    }
+    foreach net {b1r b2r} chain {rb1 rb2} q_x [list [expr {$bias_frame(q1_x) - 0.975}] \
+        [expr {$bias_frame(q2_x) + 0.975}]] {
+        set x [expr {($q_x + [lindex [replica_chain $chain] 0]) / 2.0}]
+        lappend probes [list $net metal1 [expr {$x - 0.25}] [expr {$q_y - 1.26}] \
+            [expr {$x + 0.25}] [expr {$q_y - 1.02}]]
+    }
+    return $probes
+}
+
 # ------------------------------------------------------------------------------
 # Replica
 # ------------------------------------------------------------------------------

@@ -293,6 +293,27 @@ def _fake_start(stall_on):
     return start
 
 
+def _deck_options(tmp_path, monkeypatch, **options):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    core = blocks.Instance("xcore", ["a", "b", "vdd", "vss"], "fretap_core", "")
+    block = blocks.Block("core", [core], ["a", "b"], [])
+    lines = blocks.large_signal_deck(block, [], {}, {}, 8e9, [], "dc 0", 1e-9, {}, "out.txt",
+                                     **options)
+    return [line for line in lines if line.startswith(".options")]
+
+
+def test_fallback_deck_carries_its_gmin(tmp_path, monkeypatch):
+    assert _deck_options(tmp_path, monkeypatch, reltol=1e-4, gmin=1e-10) == [
+        ".options method=gear reltol=0.0001 gmin=1e-10"]
+
+
+def test_first_deck_keeps_the_default_gmin(tmp_path, monkeypatch):
+    assert _deck_options(tmp_path, monkeypatch) == [".options method=gear reltol=0.001"]
+
+
 def test_stalled_deck_is_rerun_with_its_fallback(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
     runs = [(["stall"], "stepped"), (["fine"], "two_tone")]
