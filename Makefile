@@ -151,7 +151,8 @@ plots: venv layout
 	    --output doc/supply.png --title "Fretap gain from a vdd ripple to the output, extracted core" \
 	    --run "$(RUN_NAME)"
 	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_core.gds -rd png=doc/layout.png
-	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_diff_core.gds -rd png=doc/layout_diff.png
+	klayout -zz -r layout/render.py -rd gds=build/layout/fretap_diff_core.gds -rd png=doc/layout_diff.png \
+	    -rd width=900
 
 characteristics: venv
 	$(VENV)/bin/python -m fretap.characteristics $(RUN)/values.csv \

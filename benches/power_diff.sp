@@ -1,7 +1,7 @@
 * power_diff.sp    Settled currents and strip loads of differential Fretap from power-up
 .include $ROOT/spice/fretap_diff.spice
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 * ------------------------------------------------------------------------------
 * Supply from a real source, 1 us ramp, as in the ratings bench
@@ -61,7 +61,7 @@ save i(vsup) i(vvdd) i(vvss) i(vsr1) i(vsre1) i(vsre2) i(vsrt) i(vsrl) i(vsrs)
 + v(xdut.xcore.xcelln1_e2) v(xdut.xcore.xcelln2_e2) v(xdut.xcore.xcelln3_e2)
 + v(xdut.xcore.xcelln1_b2) v(xdut.xcore.xcelln2_b2) v(xdut.xcore.xcelln3_b2)
 + v(xdut.xcore.xcelln1_bypass) v(xdut.xcore.xcelln2_bypass) v(xdut.xcore.xcelln3_bypass)
-tran 1n 3.99u 0 10n
+tran 10n 3.99u 0 50n
 
 * Copies' resistances
 let r1 = -0.3 / i(vsr1)

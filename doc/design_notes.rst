@@ -520,3 +520,43 @@ repository alone).
     capacitors whose gate reaches the rails only through resistors, and reruns a deck that
     still stalls at reltol 1e-4. An rshunt of 1e12 ohm was tried first and made the stall
     worse. After the fix ``model --corner tt,ss_hot,ff_cold`` ran with no stall.
+
+7 Shared bias and differential core
+-----------------------------------
+
+The failures below were met while splitting the bias into the reference and replica leaves and
+building the differential core on them. The single-ended sign-off after the split
+(``signoff run signoff/fretap.toml``) gave every figure within 0.0001 dB and 0.005 percent of the
+run before it, the model rows apart, which had stalled (7.3).
+
+7.1 Replicas' inner nets unnamed in the extraction
+    The two replicas of the differential core have the same connections in the schematic, so
+    lvs cannot tell them apart and names none of their inner nets. The extraction kept Magic's
+    own names (``well_226_985_39_51``, ``emitter_``), which move with the geometry, so the power
+    bench had nothing stable to save. The core now paints a small box on each replica's e1r,
+    e2r, b1r and b2r and labels it (``xrepa_e1r``, ``xrepb_e1r`` and so on), and the bench
+    reads the replicas through those names.
+
+7.2 N-well end at replica B
+    drc found three NW.e errors at replica B. The replica's n-tap ran to the edge of its well at
+    the reference's left end, where the reference's well carries it on in the single-ended core,
+    and B has no reference beside it. The replica's well now reaches 0.31 um past that edge,
+    which leaves the single-ended core's flat geometry unchanged.
+
+7.3 Model's large-signal decks stalled at tt again
+    After the split the extracted netlist lists its devices in another order, and the model's
+    stepped and two-tone decks stopped on their first steps at tt (time step too small in Q1 of
+    cell 3), at reltol 1e-3 and in the 1e-4 fallback alike. A smaller first step cured one deck
+    and not the other, and method=trap failed the two-tone deck. The fallback now also raises
+    gmin from 1e-12 to 1e-10 S, which ran both decks. P1dB at tt moved by 0.0004 dB from the
+    run before the split and OIP3 by 0.0004 dB.
+
+7.4 Common-mode gain below 3 GHz
+    The halves share vb1 and vb2. A differential signal cancels at the shared nodes, while the
+    common mode loads them with both halves, so Scc21 departs from Sdd21 below about 3 GHz (by
+    0.39 dB at 1 GHz and 2.6 dB at 0.1 GHz in the schematic at tt). The match and stability of
+    both modes are rows, and Scc21 itself is not.
+
+7.5 Supply power not measured
+    The first power bench computed the supply power from v(vdd), which it did not save, so the
+    measure failed. The bench now saves v(vdd) beside v(vddcore).

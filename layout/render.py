@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # render.py    PNG picture of a GDS with the kit's layer colours
 # ------------------------------------------------------------------------------
-# Run as: klayout -zz -r layout/render.py -rd gds=IN.gds -rd png=OUT.png
+# Run as: klayout -zz -r layout/render.py -rd gds=IN.gds -rd png=OUT.png [-rd width=PX]
 import os
 import sys
 
@@ -22,6 +22,10 @@ for name in ("gds", "png"):
         fail(f"-rd {name}=... is required")
 if not os.path.isfile(gds):
     fail(f"{gds}: no such file")
+if "width" in globals():
+    if not width.isdigit() or int(width) < 200:
+        fail(f"width {width!r} must be a whole number of pixels, 200 or more")
+    WIDTH_PX = int(width)
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

@@ -20,6 +20,21 @@ the bases of both stages, so the reference sets both currents and the supply set
                               +- replica diode Q1r - vb1 - Rline - vline - base line - b1
 ```
 
+The differential version, `fretap_diff`, runs two halves of this amplifier in anti-phase for 100
+ohm in and out. Each half keeps its own lines, coils, pads, terminations and DC block, while the
+six cells share one bias: one reference and one vb1 and vb2, driven by two replicas in parallel,
+so that only the cells differ between the halves. Each replica's feeds carry the base currents of
+three cells, as in the single-ended amplifier, and each half's base line takes vb1 through its
+own Rline.
+
+```
+ inp -|DC block|- base line P - cells P1..P3 - collector line P - outp
+                                vline_p - Rline -+
+                                vb2 -------------+- replicas A and B in parallel - reference (pbias)
+                                vline_n - Rline -+
+ inn -|DC block|- base line N - cells N1..N3 - collector line N - outn
+```
+
 ## 1 Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its least, typical and
@@ -106,19 +121,20 @@ list in `signoff/pending`, which CI prints.
 
 | Command | Action |
 |---|---|
-| `make` | netlists the leaf cells, builds the Python venv and draws the core (build/layout/fretap_core.gds) |
+| `make` | netlists the leaf cells, builds the Python venv and draws both cores (build/layout/fretap_core.gds and build/layout/fretap_diff_core.gds) |
 | `make test` | runs the pytest suite of the measurement package |
 | `make tt` | runs every bench at tt and prints the table |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs the shortest benches at the four corner crossings and writes `runs/crossings.md` (outside CI) |
-| `make plots` | draws the datasheet's plots from the records of `signoff run signoff/fretap.toml`, and `doc/layout.png` |
+| `make plots` | draws the datasheet's plots from the records of `signoff run signoff/fretap.toml`, and `doc/layout.png` and `doc/layout_diff.png` |
 | `make characteristics` | writes the datasheet's table `doc/characteristics.rst` from the values of the same run |
 | `make model-check` | compares the model's S21, NF and P1dB with the transistor benches of the same run at the five corners and writes `runs/model_check.md` |
 | `make eye` | runs a PRBS7 transient of the amplifier at tt beside the linear eye and writes `runs/eye_tt.md` and `doc/eye_tran_tt.png` (outside CI, about an hour) |
 | `make package` | sweeps the common ground inductance of the package bench from 0 to 100 pH at tt and ff_hot and writes `runs/package.md` (outside CI) |
 | `make gain-split` | runs the sparam bench at ss_hot and ff_cold with one model group at a time set to typical and writes `runs/gain_split.md` (outside CI) |
 
-`.ci/run` does the set-up, the tests and both sign-off runs from a clean clone.
+`.ci/run` does the set-up, the tests and the sign-off run of every configuration in `signoff/`
+from a clean clone.
 
 ## 3 Blocks
 
@@ -127,15 +143,27 @@ The design is split into the following blocks.
 | Block | Source | Ports |
 |---|---|---|
 | `gain_cell` | `cells/gain_cell.sch` | b1 x1 l2 c2 vb2 vdd vss |
-| `bias` | `cells/bias.sch` | vb1 vb2 vline vdd vss |
+| `reference` | `cells/reference.sch` (constant-gm core and start-up) | pbias vdd vss |
+| `replica` | `cells/replica.sch` (one PMOS feed pair, Q1r, Q2r and their resistors) | pbias vb1 vb2 vdd vss |
 | `decap` | `cells/decap.sch`, drawn by `layout/decap.tcl` (200 pF of thick-oxide MOS behind a 2.5 ohm damping resistor) | vdd vss |
 | `coil` | `cells/coil.sch` | a b (parameter l) |
 | `termination` | `cells/termination.sch` | line vss |
-| `fretap_core` | `spice/fretap_core.spice`, drawn by `layout/fretap_core.tcl` | b1_1..3 x1_1..3 l2_1..3 c2_1..3 vline vdd vss |
+| `fretap_core` | `spice/fretap_core.spice`, drawn by `layout/fretap_core.tcl` (three cells, one reference, one replica, the vb1 and vb2 bypasses, Rline, one decap) | b1_1..3 x1_1..3 l2_1..3 c2_1..3 vline vdd vss |
 | `fretap` | `spice/fretap.spice` | in out vdd vss |
+| `fretap_diff_core` | `spice/fretap_diff_core.spice`, drawn by `layout/fretap_diff_core.tcl` (six cells, one reference, two replicas with vb1 and vb2 joined, each half's bypasses, Rline and decap) | b1p_1..3 b1n_1..3 x1p_1..3 x1n_1..3 l2p_1..3 l2n_1..3 c2p_1..3 c2n_1..3 vline_p vline_n vdd vss |
+| `fretap_diff` | `spice/fretap_diff.spice` (the differential core and two sets of the single-ended amplifier's lines) | inp inn outp outn vdd vss |
 
 x1 and l2 are both ports of the cell and of the core, because the peaking coil joins them outside
 the drawn core.
+
+The pins of the two amplifiers are given in the following table.
+
+| Pin | `fretap` | `fretap_diff` |
+|---|---|---|
+| RF input | in, 50 ohm | inp and inn, 100 ohm differential |
+| RF output | out, 50 ohm, DC from vdd through the user's bias tee | outp and outn, 100 ohm differential, each with its own bias tee |
+| vdd | 1.14 to 1.26 V | 1.14 to 1.26 V |
+| vss | ground | ground |
 
 ## 4 Benches
 
@@ -156,13 +184,18 @@ corner. Figures come from the decks or from the `fretap` Python package.
 | `supply` | .ac of vdd through 1 ohm and, in a second copy, through 0.1 ohm and 1 nH from a ripple source, 10 MHz to 16 GHz, output tees of 10 uH and 10 nF from a clean supply | supply_gain_db (1 ohm), supply_gain_l_db, supply_peak_db (over the 10 MHz value) and supply_tank_db (the die's vdd over the board's ripple), each with its frequency |
 | `sparam_package` | the sparam bench with vdd through 0.1 ohm and 1 nH and 10 pH from the die's ground to the ports' ground | as `sparam` |
 | `leakage` | transient of the decoupling leaf on a ramped supply | decap_leakage_ua |
+| `sparam_diff` | .sp of `fretap_diff` with four 50 ohm ports and a bias tee on each output, 0.1 to 40 GHz, converted to mixed mode (100 ohm differential, 25 ohm common mode) by `fretap/mixed.py` | sdd21_10g_db, ripple_dd_db, sdd11_max_db, sdd22_max_db, scc11_max_db, scc22_max_db, mu_dd_min, mu_cc_min, mode_rejection_db |
+| `power_diff` | power-up of `fretap_diff` from a 1 us ramp with no tone, as `ratings` | idle_power_mw, iref_ua, Ic1 and Ic2 of all six cells, bias_error_high_pct and bias_error_low_pct, and the `ratings` figures of the differential core |
+| `startup_diff` | `startup` on `fretap_diff`, six cells on one reference | as `startup` |
 | `model` | command bench `python -m fretap.model`: block runs on the extracted core composed with scikit-rf, cells in place for large signal, the whole amplifier at 10 GHz for comparison | gt_8g_db, ga_8g_db, gp_8g_db, k_min, mu_min, s21_error_db, nf_8g_db_model, p1db_8g_dbm, oip3_8g_dbm, Q2's peak Vce, base current and internal Vbc at the 1 dB point |
 
 ## 5 Layout
 
-`layout/fretap_core.tcl` draws the core in Magic from `layout/gain_cell.tcl` and `layout/bias.tcl`.
-The three cells sit in a row at a 160 um pitch with their vdd, vb2 and vss rails on TopMetal2
-joined by abutment, and the bias (408 x 36.5 um) sits below the centre cell. Q1r and Q2r are at the
+`layout/fretap_core.tcl` draws the core in Magic from `layout/gain_cell.tcl`,
+`layout/reference.tcl` and `layout/replica.tcl`, which share the drawing procedures of
+`layout/bias_common.tcl`. The three cells sit in a row at a 160 um pitch with their vdd, vb2 and
+vss rails on TopMetal2 joined by abutment, and the bias (the replica with the reference at its
+right end and the vb1 and vb2 bypasses over its feeds, 408 x 36.5 um) sits below the centre cell. Q1r and Q2r are at the
 top edge of the bias, under the centre cell, unrotated like Q1 and Q2. M1 and M2 are interdigitated
 with dummies, M3 and M4 share a centroid, Rs sits between two dummy strips of its own size, M8 and
 M9 are interleaved in two-finger units with dummies, and every resistor of a ratio is drawn from
