@@ -560,3 +560,11 @@ run before it, the model rows apart, which had stalled (7.3).
 7.5 Supply power not measured
     The first power bench computed the supply power from v(vdd), which it did not save, so the
     measure failed. The bench now saves v(vdd) beside v(vddcore).
+
+7.6 Power bench slow at the slow corners
+    The first power bench copied the ratings bench's options (reltol 1e-4, steps of at most
+    10 ns) and took 250 s at tt and 596 s at ss_cold on the extracted differential core, so
+    the configuration took 12 minutes on four cores. It reads only settled DC values, so it now
+    runs at the default reltol with steps of at most 50 ns: 24 s at tt and 166 s at ss_cold,
+    with the power, the bias errors and the contact currents unchanged in their first five
+    digits (``signoff sim signoff/fretap_diff.toml power_diff``).

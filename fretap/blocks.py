@@ -372,8 +372,8 @@ def run_ngspice(lines, name, folder):
 def run_ngspice_together(runs, folder, fallbacks=None):
     """Run several decks at once, one ngspice each, and fail if any fails.
 
-    fallbacks maps a run's name to the deck that replaces it when the first
-    run stopped on a time step too small; the replacement must then pass.
+    fallbacks maps a run's name to the decks that replace it, in turn, while
+    it stops on a time step too small; a run passes once one of them passes.
     """
     fallbacks = fallbacks or {}
     started = [(name, _start(lines, name, folder)) for lines, name in runs]
@@ -382,19 +382,29 @@ def run_ngspice_together(runs, folder, fallbacks=None):
         try:
             _finish(*run)
         except FigureError as error:
-            log_text = run[1].read_text(encoding="utf-8", errors="replace")
-            if name in fallbacks and TIMESTEP_STALL in log_text:
+            if name in fallbacks and _stalled(run[1]):
                 again.append(name)
             else:
                 failures.append(str(error))
     for name in again:
-        try:
-            _finish(*_start(fallbacks[name], name, folder))
-        except FigureError as error:
-            failures.append(f"{error} (rerun after a time step too small)")
+        decks = list(fallbacks[name])
+        for number, lines in enumerate(decks, start=1):
+            run = _start(lines, name, folder)
+            try:
+                _finish(*run)
+                break
+            except FigureError as error:
+                if number == len(decks) or not _stalled(run[1]):
+                    failures.append(f"{error} (after {number} of {len(decks)} reruns "
+                                    f"for a time step too small)")
+                    break
     if failures:
         raise FigureError("; ".join(failures))
     return again
+
+
+def _stalled(log):
+    return TIMESTEP_STALL in log.read_text(encoding="utf-8", errors="replace")
 
 
 def read_sparameters(path, ports):
@@ -487,23 +497,21 @@ def admittance_lines(name, first, impedance, f_hz):
 
 
 def large_signal_deck(block, parameters, drives, loads, f_center, tones, level, stop, save,
-                      output, reltol=1e-3, gmin=None, netlist=None):
+                      output, options=None, netlist=None):
     """The core driven at its taps by Thevenin sources and loaded at the others.
 
     drives and loads map a tap to its source or load impedance at f_center.
     tones lists (frequency, open-circuit phasor per volt of level by tap),
-    and level is the ngspice source text of v(level). gmin, when given, sets
-    the junctions' shunt conductance. netlist replaces the sign-off netlist,
-    for a copy without the supply capacitors.
+    and level is the ngspice source text of v(level). options adds to or
+    overrides the simulator options (method gear, reltol 1e-3). netlist
+    replaces the sign-off netlist, for a copy without the supply capacitors.
     """
     lines = prologue("Fretap cells in place, large signal", parameters, netlist)
     # reltol 1e-3 moved P1dB by 0.004 dB and OIP3 by 0.02 dB from 1e-4 at
-    # ff_hot, at 0.6 of the run time. The model reruns a deck that stalls at
-    # 1e-3 with 1e-4.
-    options = f".options method=gear reltol={reltol:g}"
-    if gmin is not None:
-        options += f" gmin={gmin:g}"
-    lines += [options, ""]
+    # ff_hot, at 0.6 of the run time. The model reruns a deck that stalls.
+    chosen = {"method": "gear", "reltol": 1e-3, **(options or {})}
+    lines += [".options " + " ".join(f"{key}={value:g}" if isinstance(value, float)
+                                     else f"{key}={value}" for key, value in chosen.items()), ""]
     lines += core_lines(block)
     lines += [f"vlevel level 0 {level}"]
     for tap, impedance in drives.items():

@@ -45,12 +45,17 @@ TONE_SETTLE     = 1e-9
 TONE_WINDOW     = 5e-9
 TONE_OUTPUT_DBM = -6.0
 
-# A large-signal deck that stalls on its first steps at reltol 1e-3 (seen at
-# tt with the thick-oxide decoupling, and again after the bias split) is run
-# again at this tolerance with gmin raised from the default 1e-12 S. At tt the
+# A large-signal deck can stop on its first step at tt, with no drive at all,
+# and whether it does changes with the smallest edit of the netlist, so the
+# run is not continuing from its own operating point. A deck that stalls is
+# run again with each of these option sets in turn until one passes. At tt the
 # stepped deck's load currents moved by 1e-5 of their value with gmin 1e-10.
-FALLBACK_RELTOL = 1e-4
-FALLBACK_GMIN   = 1e-10
+FALLBACK_OPTIONS = (
+    {"reltol": 1e-4, "gmin": 1e-10},
+    {"reltol": 1e-4, "gmin": 1e-9},
+    {"reltol": 1e-4, "abstol": 1e-10},
+    {"reltol": 1e-4, "trtol": 1},
+)
 
 
 # ------------------------------------------------------------------------------
@@ -385,8 +390,8 @@ def large_signal(core, parameters, amplifier, folder):
     stepped = [core, parameters, sources, loads, F_LARGE, tone, f"pwl({' '.join(corners)})",
                stop, blocks.PROBES, "stepped.txt"]
     runs = [(blocks.large_signal_deck(*stepped, netlist=netlist), "stepped")]
-    fallbacks = {"stepped": blocks.large_signal_deck(*stepped, reltol=FALLBACK_RELTOL,
-                                                     gmin=FALLBACK_GMIN, netlist=netlist)}
+    fallbacks = {"stepped": [blocks.large_signal_deck(*stepped, options=options, netlist=netlist)
+                             for options in FALLBACK_OPTIONS]}
 
     # Two tones, each driven with the line's phases at its own frequency and
     # set from the small-signal gain, so both runs go at once
@@ -400,8 +405,8 @@ def large_signal(core, parameters, amplifier, folder):
     two_tone = [core, parameters, sources, loads, F_LARGE, tones, f"dc {level:.9e}",
                 TONE_SETTLE + TONE_WINDOW, {}, "two_tone.txt"]
     runs.append((blocks.large_signal_deck(*two_tone, netlist=netlist), "two_tone"))
-    fallbacks["two_tone"] = blocks.large_signal_deck(*two_tone, reltol=FALLBACK_RELTOL,
-                                                     gmin=FALLBACK_GMIN, netlist=netlist)
+    fallbacks["two_tone"] = [blocks.large_signal_deck(*two_tone, options=options, netlist=netlist)
+                             for options in FALLBACK_OPTIONS]
     blocks.run_ngspice_together(runs, folder, fallbacks)
 
     time, level, currents, probes = read_record(os.path.join(folder, "stepped.txt"),

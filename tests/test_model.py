@@ -305,9 +305,19 @@ def _deck_options(tmp_path, monkeypatch, **options):
     return [line for line in lines if line.startswith(".options")]
 
 
-def test_fallback_deck_carries_its_gmin(tmp_path, monkeypatch):
-    assert _deck_options(tmp_path, monkeypatch, reltol=1e-4, gmin=1e-10) == [
+def test_fallback_deck_carries_its_options(tmp_path, monkeypatch):
+    assert _deck_options(tmp_path, monkeypatch, options={"reltol": 1e-4, "gmin": 1e-10}) == [
         ".options method=gear reltol=0.0001 gmin=1e-10"]
+    assert _deck_options(tmp_path, monkeypatch, options={"reltol": 1e-4, "trtol": 1}) == [
+        ".options method=gear reltol=0.0001 trtol=1"]
+
+
+def test_every_fallback_changes_the_first_deck(tmp_path, monkeypatch):
+    first = _deck_options(tmp_path, monkeypatch)
+    decks = [_deck_options(tmp_path, monkeypatch, options=options)
+             for options in model.FALLBACK_OPTIONS]
+    assert first not in decks
+    assert len({tuple(deck) for deck in decks}) == len(decks)
 
 
 def test_first_deck_keeps_the_default_gmin(tmp_path, monkeypatch):
@@ -317,21 +327,35 @@ def test_first_deck_keeps_the_default_gmin(tmp_path, monkeypatch):
 def test_stalled_deck_is_rerun_with_its_fallback(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
     runs = [(["stall"], "stepped"), (["fine"], "two_tone")]
-    again = blocks.run_ngspice_together(runs, tmp_path, {"stepped": ["fine at 1e-4"]})
+    again = blocks.run_ngspice_together(runs, tmp_path, {"stepped": [["fine at 1e-4"]]})
     assert again == ["stepped"]
     assert "fine at 1e-4" in (tmp_path / "stepped.sp").read_text()
+
+
+def test_fallbacks_are_tried_in_turn(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
+    fallbacks = {"stepped": [["stall with gmin"], ["fine with abstol"], ["never reached"]]}
+    blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, fallbacks)
+    assert "fine with abstol" in (tmp_path / "stepped.sp").read_text()
+
+
+def test_fallbacks_that_all_stall_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
+    fallbacks = {"stepped": [["stall with gmin"], ["stall with abstol"]]}
+    with pytest.raises(FigureError, match="after 2 of 2"):
+        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, fallbacks)
 
 
 def test_stalled_deck_without_fallback_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
     with pytest.raises(FigureError):
-        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, {"two_tone": ["fine"]})
+        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, {"two_tone": [["fine"]]})
 
 
 def test_fallback_that_stalls_again_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "_start", _fake_start("stall"))
     with pytest.raises(FigureError, match="rerun"):
-        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, {"stepped": ["stall again"]})
+        blocks.run_ngspice_together([(["stall"], "stepped")], tmp_path, {"stepped": [["stall again"]]})
 
 
 def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
@@ -341,7 +365,7 @@ def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
         return deck, log, _Done(1)
     monkeypatch.setattr(blocks, "_start", start)
     with pytest.raises(FigureError):
-        blocks.run_ngspice_together([(["x"], "stepped")], tmp_path, {"stepped": ["y"]})
+        blocks.run_ngspice_together([(["x"], "stepped")], tmp_path, {"stepped": [["y"]]})
 
 
 

@@ -104,6 +104,34 @@ finds the common ground inductance limited to 10 pH by the ripple at ff_hot, and
 supply_peak is out of reach, because the IP's own gain from vdd rises from 10 MHz to a peak near
 46 to 87 MHz whatever the decoupling. The datasheet gives the board ripple that a user can allow.
 
+The differential version's rows, of the project's own, come from `signoff run
+signoff/fretap_diff.toml`, which simulates `fretap_diff` with its drawn core extracted at the
+five corners and ended SIGNOFF PASS. The mixed-mode figures take 100 ohm differential and 25 ohm
+common-mode references. They are given in the following table, each the worst over the corners.
+
+| Row | Limit | Worst, extracted differential core |
+|---|---|---|
+| Sdd21 at 10 GHz | at least 11 dB | 15.67 dB (ss_hot) |
+| Ripple of Sdd21, 1 to 16 GHz | at most 2 dB | 1.51 dB (ff_hot) |
+| Largest Sdd11 and Sdd22, 1 to 16 GHz | at most -7 dB | -14.0 and -12.7 dB (ff_cold) |
+| Largest Scc11 and Scc22, 1 to 16 GHz | at most -7 dB | -14.0 and -12.7 dB (ff_cold) |
+| Least mu of the differential and common-mode two-ports, 0.1 to 40 GHz | above 1 | 1.64 and 1.69 (ff_hot) |
+| Supply power at tt, both bias tees included | at most 180 mW | 134.2 mW |
+| Cell currents of all six cells against their design ratio | -15 to +15 % | -11.1 % (ss_hot) to +7.3 % (ff_cold) |
+| Start-up ratio, 100 us over fast ramp | 0.95 to 1.05 | 1.000 (all) |
+| Settled vb1, vb2 and Ic2 on both ramps | -15 to +15 % | -10.3 % (ss_hot) to +7.1 % (ff_cold) |
+| Peak over settled supply current, fast ramp | at most 1.5 | 1.004 (ff_hot) |
+| Largest current a contact of a strip | at most 0.27 mA | 0.261 mA (ff_hot, R1) |
+| Hottest junction of Q1, Q2 and the replicas | at most 125 C | 116.2 C (ff_hot) |
+| vss strap current a um (TopMetal2, 16 um) | at most 12.8 mA/um | 11.1 mA/um (ff_hot) |
+
+`signoff run signoff/fretap_diff_core.toml` judges the drawn differential core on its own row,
+Sdd21 at 10 GHz with the core extracted, at 19.13 dB (tt), 15.67 dB (ss_hot) and 22.48 dB
+(ff_cold), and ended SIGNOFF PASS. The mode rejection (Sdd21 over the larger of Sdc21 and Scd21)
+is printed by the S-parameter bench but not yet judged, because with identical halves it only
+shows the solver's noise. It is to be judged over mismatch, with the supply rejection, noise and
+compression of the differential version, which are not yet built.
+
 In the tran bench of the same run (extracted core), the reference runs from 39.0 uA at ss_cold to
 80.8 uA at ff_hot against 52.5 uA at tt. Ic2 of each cell is 8.6 mA at ss_cold, 12.2 mA at tt and
 19.2 mA at ff_hot (1.93 mA an emitter), and the supply power 45.9 to 111.6 mW, of which only tt
@@ -210,6 +238,18 @@ the package network. The core is 504 by 343.3 um (173,023 um2) and is built by `
 
 ![Layout of fretap_core](doc/layout.png)
 
+`layout/fretap_diff_core.tcl` draws the differential core from the same procedures. The P row of
+cells sits at the top with its taps on the top edge and the N row is its mirror image at the
+bottom, so both halves see the same wiring. Each half's decoupling leaf lies between its row and
+the bias. Replica A, with its bypasses and with the reference at its right end, sits just above
+the centre line and replica B is its mirror image just below, so the pair's centroid is the core's
+centre. Metal3 jumpers across the centre line carry pbias to replica B and join both replicas' vb1
+and vb2, each half's vb2 runs up a riser to its row's rail, and each Rline runs out to its vline
+port on the left edge. vss enters on a 16 um TopMetal2 spine and vdd on an 8 um one, sized for
+both halves' current. The core is 506 by 692.6 um (350,466 um2).
+
+![Layout of fretap_diff_core](doc/layout_diff.png)
+
 ## 6 Open items and listed misses
 
 `signoff/pending` lists every row that is not met, with its best figure. Every row of the
@@ -222,7 +262,7 @@ listed miss, marked as an expected failure: `tests/test_tone.py::test_coarse_une
 tone 0.7 % low at 30 samples a period, so the transient benches force at least 100 samples a
 period.
 
-Five faults are planted. `signoff/fretap.toml` holds `tests/faults/end_coils_whole.patch` (the end
+Six faults are planted. `signoff/fretap.toml` holds `tests/faults/end_coils_whole.patch` (the end
 coils of both lines at a whole section, caught by the ripple row),
 `tests/faults/q2_four_emitters.patch` (Q2 of every cell drawn from the four-emitter npn13G2 cell,
 in schematic and layout alike, caught by the model's p1db row),
@@ -230,7 +270,9 @@ in schematic and layout alike, caught by the model's p1db row),
 resistance, with one contact an end, caught by the contact_current row) and
 `tests/faults/decap_undamped.patch` (the decoupling without its damping resistor, caught by the
 supply_tank row). `signoff/fretap_core.toml` holds `tests/faults/re2_strip_missing.patch` (Re2
-drawn with nine of its ten strips, caught by lvs).
+drawn with nine of its ten strips, caught by lvs), and `signoff/fretap_diff_core.toml` holds
+`tests/faults/diff_vb1_unjoined.patch` (the differential core without the jumper that joins the
+two replicas' vb1, caught by lvs).
 
 Design failures and their fixes are kept in `doc/design_notes.rst`, the review findings with their
 coverage in `doc/design_review.rst`, and the crossings of the corners in `runs/crossings.md`.
