@@ -546,10 +546,16 @@ run before it, the model rows apart, which had stalled (7.3).
 7.3 Model's large-signal decks stalled at tt again
     After the split the extracted netlist lists its devices in another order, and the model's
     stepped and two-tone decks stopped on their first steps at tt (time step too small in Q1 of
-    cell 3), at reltol 1e-3 and in the 1e-4 fallback alike. A smaller first step cured one deck
-    and not the other, and method=trap failed the two-tone deck. The fallback now also raises
-    gmin from 1e-12 to 1e-10 S, which ran both decks. P1dB at tt moved by 0.0004 dB from the
-    run before the split and OIP3 by 0.0004 dB.
+    cell 3), at reltol 1e-3 and in the 1e-4 fallback alike. The stall needs no drive: a copy
+    with the level held at zero stopped the same way, so the transient does not continue from
+    its own operating point. Whether a deck stalls changed with every small edit (a first step
+    of 0.5 or 0.1 ps, method=trap, gmin 1e-9 or 1e-10, abstol 1e-10, trtol 1), each curing one
+    deck and failing another, and the q2_four_emitters fault stalled under the gmin 1e-10
+    fallback that had cured the nominal decks. The model now tries four option sets in turn
+    (gmin 1e-10, gmin 1e-9, abstol 1e-10, trtol 1, each at reltol 1e-4) until one passes, and
+    fails if all stall. P1dB at tt moved by 0.0004 dB from the run before the split and OIP3 by
+    0.0004 dB, and the stepped deck's load currents by 1e-5 of their value between gmin 1e-10 and
+    a run that needed no change of gmin.
 
 7.4 Common-mode gain below 3 GHz
     The halves share vb1 and vb2. A differential signal cancels at the shared nodes, while the
