@@ -17,7 +17,7 @@ RESTORE_SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 
 LAYOUT   := layout/gain_cell.tcl layout/bias_common.tcl layout/reference.tcl layout/replica.tcl \
             layout/decap.tcl
 
-.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split eye package clean
+.PHONY: all netlist venv test tt plots characteristics model-check layout signoff crossings gain-split mismatch-split eye package clean
 
 all: netlist venv layout
 
@@ -223,6 +223,17 @@ gain-split: netlist venv layout
 	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
 	$(VENV)/bin/python -m fretap.split build/gain_split/run/spec/values.csv \
 	    $(SPLIT_ENDS:%=--end %) --output runs/gain_split.md
+
+# ------------------------------------------------------------------------------
+# S21 spread over mismatch, bias and cells apart, outside CI
+# ------------------------------------------------------------------------------
+mismatch-split: netlist venv layout
+	@mkdir -p build/mismatch_split
+	signoff sim runs/mismatch_split.toml sparam split_bias split_cells --corner tt \
+	    --samples 30 -j 4 --out build/mismatch_split/run | tee build/mismatch_split/sim.txt; \
+	    status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status
+	$(VENV)/bin/python -m fretap.mismatch_record build/mismatch_split/run/spec/values.csv \
+	    --output runs/mismatch_split.md
 
 # ------------------------------------------------------------------------------
 # Common ground inductance in the package network, outside CI

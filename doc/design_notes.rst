@@ -574,3 +574,30 @@ run before it, the model rows apart, which had stalled (7.3).
     runs at the default reltol with steps of at most 50 ns: 24 s at tt and 166 s at ss_cold,
     with the power, the bias errors and the contact currents unchanged in their first five
     digits (``signoff sim signoff/fretap_diff.toml power_diff``).
+
+8 Mismatch and package rows of the differential version
+-------------------------------------------------------
+
+The rows below were found short when the differential version's package and mismatch rows were
+added (``signoff sim signoff/fretap_diff.toml`` on the extracted differential core). No design
+change has been tried on them yet, and they stand open in ``signoff/pending``.
+
+8.1 Mode rejection and supply rejection over mismatch
+    Over 30 seeds at tt the least mode rejection is 24.0 dB (10 seeds below 30 dB) and the
+    largest gain from the board's ripple to the differential output -5.7 dB (5 seeds above
+    -10 dB). The shared bias leaves only the cells to differ, and ``runs/mismatch_split.md``
+    puts two thirds of the single-ended S21 variance at 10 GHz in the cells and a tenth in the
+    bias (sigma 0.27 and 0.10 dB against 0.33 dB), so the next step is to find which devices of
+    the cell set its spread and widen them.
+
+8.2 Common-mode stability with the common ground
+    With 10 pH from the die's ground to the ports' ground, the common-mode two-port's mu falls
+    to 0.84 at ff_cold and 0.87 at ff_hot near 30 GHz, where the common-mode gain is 14.9 dB
+    against 13.5 dB of differential gain. Both halves' current returns through the one
+    inductance, which the single-ended amplifier sees at half the current. The differential
+    two-port holds mu of 1.65.
+
+8.3 Mismatch split's draws
+    Switching a group's mismatch off with mm_ok=0 changes the draws that a seed gives the other
+    devices, so seed 2 read 18.75 dB with every device's mismatch and 19.34 dB with the cells'
+    alone. The split therefore compares the groups' spreads over 30 seeds, not seed by seed.

@@ -247,12 +247,16 @@ The findings and their coverage are listed in the following table.
        recorded mismatch spread.
      - Serious
      - Halves that share one reference and one vb1 and vb2, from two replicas in parallel.
-     - Not built yet: the differential version and its mode-rejection row.
+     - Row mode_rejection of ``signoff/fretap_diff.toml`` over 30 seeds at tt, open: 24.0 dB
+       least, 10 of 30 seeds below 30 dB, with the shared bias built. ``runs/mismatch_split.md``
+       (``make mismatch-split``) puts two thirds of the S21 variance in the cells and a tenth in
+       the bias, so the shared bias alone does not close it.
    * - R32
      - The supply-to-differential row needs the halves' supply paths within 5.7 percent.
      - Serious
      - The shared bias of R31.
-     - Not built yet: the differential version's supply row over mismatch.
+     - Row supply_diff of ``signoff/fretap_diff.toml`` over 30 seeds at tt, open: -5.7 dB worst,
+       5 of 30 seeds above -10 dB. It rests on the cells' match, as R31 does.
    * - R33
      - A power-down mode that only pulls pbias up leaves 12 uA in the cells at ff_hot, and a
        hard clamp on vb1 and vb2 rings the bias tee to 2.93 V of Vce.
@@ -345,6 +349,9 @@ The findings and their coverage are listed in the following table.
      - The package network states 10 pH of common ground, and the largest inductance that keeps
        mu above 1 and the ripple within 2 dB is recorded.
      - Rows mu_package and ripple_package; ``runs/package.md`` (``make package``, outside CI).
+       For the differential version, rows ripple_dd_package and mu_dd_package (met) and
+       mu_cc_package (open: 0.84 at ff_cold near 30 GHz, where both halves' current returns
+       through the 10 pH) of ``signoff/fretap_diff.toml``.
 
 3 Checked and not reported
 --------------------------

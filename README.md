@@ -106,8 +106,9 @@ supply_peak is out of reach, because the IP's own gain from vdd rises from 10 MH
 
 The differential version's rows, of the project's own, come from `signoff run
 signoff/fretap_diff.toml`, which simulates `fretap_diff` with its drawn core extracted at the
-five corners and ended SIGNOFF PASS. The mixed-mode figures take 100 ohm differential and 25 ohm
-common-mode references. They are given in the following table, each the worst over the corners.
+five corners. Before its package and mismatch rows were added it ended SIGNOFF PASS. The
+mixed-mode figures take 100 ohm differential and 25 ohm common-mode references. They are given
+in the following table, each the worst over the corners.
 
 | Row | Limit | Worst, extracted differential core |
 |---|---|---|
@@ -127,10 +128,29 @@ common-mode references. They are given in the following table, each the worst ov
 
 `signoff run signoff/fretap_diff_core.toml` judges the drawn differential core on its own row,
 Sdd21 at 10 GHz with the core extracted, at 19.13 dB (tt), 15.67 dB (ss_hot) and 22.48 dB
-(ff_cold), and ended SIGNOFF PASS. The mode rejection (Sdd21 over the larger of Sdc21 and Scd21)
-is printed by the S-parameter bench but not yet judged, because with identical halves it only
-shows the solver's noise. It is to be judged over mismatch, with the supply rejection, noise and
-compression of the differential version, which are not yet built.
+(ff_cold), and ended SIGNOFF PASS.
+
+The package and mismatch rows of the differential version are given in the following table.
+The package rows come from `signoff sim signoff/fretap_diff.toml sparam_diff_package` at the five
+corners and the mismatch rows from `signoff sim signoff/fretap_diff.toml sparam_diff supply_diff
+--corner tt --samples 30`, both on the extracted differential core. Three of them are not met and
+stand open in `signoff/pending`.
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| Ripple of Sdd21 in the package network | at most 2 dB | 1.51 dB (ff_hot) | met |
+| Least mu of the differential two-port in the package network | above 1 | 1.65 (ff_hot) | met |
+| Least mu of the common-mode two-port in the package network | above 1 | 0.84 (ff_cold, at 30 GHz) | open |
+| Mode rejection, 1 to 16 GHz, 30 seeds at tt | at least 30 dB | 24.0 dB (10 of 30 seeds below) | open |
+| Gain from the board's ripple (0.1 ohm and 1 nH) to the differential output, 30 seeds at tt | at most -10 dB | -5.7 dB (5 of 30 seeds above) | open |
+
+The shared bias leaves only the cells to differ between the halves, and `runs/mismatch_split.md`
+(`make mismatch-split`) puts two thirds of the variance of the single-ended S21 at 10 GHz in the
+cells and a tenth in the bias, so a retune must narrow the cells' own spread. The common mode returns through the 10 pH common
+ground with both halves' current and has more gain than the differential mode near 30 GHz. No
+design change has been tried on these three rows yet. The differential noise figure and
+compression rows, a circuit fault for the differential configuration and the datasheet's section
+on the differential version are not built yet.
 
 In the tran bench of the same run (extracted core), the reference runs from 39.0 uA at ss_cold to
 80.8 uA at ff_hot against 52.5 uA at tt. Ic2 of each cell is 8.6 mA at ss_cold, 12.2 mA at tt and
@@ -159,6 +179,7 @@ list in `signoff/pending`, which CI prints.
 | `make model-check` | compares the model's S21, NF and P1dB with the transistor benches of the same run at the five corners and writes `runs/model_check.md` |
 | `make eye` | runs a PRBS7 transient of the amplifier at tt beside the linear eye and writes `runs/eye_tt.md` and `doc/eye_tran_tt.png` (outside CI, about an hour) |
 | `make package` | sweeps the common ground inductance of the package bench from 0 to 100 pH at tt and ff_hot and writes `runs/package.md` (outside CI) |
+| `make mismatch-split` | runs the sparam bench at tt over 30 seeds with mismatch everywhere, in the bias alone and in the cells alone, and writes `runs/mismatch_split.md` (outside CI) |
 | `make gain-split` | runs the sparam bench at ss_hot and ff_cold with one model group at a time set to typical and writes `runs/gain_split.md` (outside CI) |
 
 `.ci/run` does the set-up, the tests and the sign-off run of every configuration in `signoff/`
@@ -213,6 +234,8 @@ corner. Figures come from the decks or from the `fretap` Python package.
 | `sparam_package` | the sparam bench with vdd through 0.1 ohm and 1 nH and 10 pH from the die's ground to the ports' ground | as `sparam` |
 | `leakage` | transient of the decoupling leaf on a ramped supply | decap_leakage_ua |
 | `sparam_diff` | .sp of `fretap_diff` with four 50 ohm ports and a bias tee on each output, 0.1 to 40 GHz, converted to mixed mode (100 ohm differential, 25 ohm common mode) by `fretap/mixed.py` | sdd21_10g_db, ripple_dd_db, sdd11_max_db, sdd22_max_db, scc11_max_db, scc22_max_db, mu_dd_min, mu_cc_min, mode_rejection_db |
+| `sparam_diff_package` | `sparam_diff` with vdd through 0.1 ohm and 1 nH and 10 pH from the die's ground to the ports' ground | as `sparam_diff` |
+| `supply_diff` | `supply` on `fretap_diff`, both outputs from clean tees | supply_diff_db and supply_diff_l_db (to the differential output), supply_common_db and supply_common_l_db (to the common-mode output), each with its frequency |
 | `power_diff` | power-up of `fretap_diff` from a 1 us ramp with no tone, as `ratings` | idle_power_mw, iref_ua, Ic1 and Ic2 of all six cells, bias_error_high_pct and bias_error_low_pct, and the `ratings` figures of the differential core |
 | `startup_diff` | `startup` on `fretap_diff`, six cells on one reference | as `startup` |
 | `model` | command bench `python -m fretap.model`: block runs on the extracted core composed with scikit-rf, cells in place for large signal, the whole amplifier at 10 GHz for comparison | gt_8g_db, ga_8g_db, gp_8g_db, k_min, mu_min, s21_error_db, nf_8g_db_model, p1db_8g_dbm, oip3_8g_dbm, Q2's peak Vce, base current and internal Vbc at the 1 dB point |
