@@ -149,8 +149,7 @@ The shared bias leaves only the cells to differ between the halves, and `runs/mi
 cells and a tenth in the bias, so a retune must narrow the cells' own spread. The common mode returns through the 10 pH common
 ground with both halves' current and has more gain than the differential mode near 30 GHz. No
 design change has been tried on these three rows yet. The differential noise figure and
-compression rows, a circuit fault for the differential configuration and the datasheet's section
-on the differential version are not built yet.
+compression rows and the datasheet's section on the differential version are not built yet.
 
 In the tran bench of the same run (extracted core), the reference runs from 39.0 uA at ss_cold to
 80.8 uA at ff_hot against 52.5 uA at tt. Ic2 of each cell is 8.6 mA at ss_cold, 12.2 mA at tt and
@@ -285,7 +284,7 @@ listed miss, marked as an expected failure: `tests/test_tone.py::test_coarse_une
 tone 0.7 % low at 30 samples a period, so the transient benches force at least 100 samples a
 period.
 
-Six faults are planted. `signoff/fretap.toml` holds `tests/faults/end_coils_whole.patch` (the end
+Seven faults are planted. `signoff/fretap.toml` holds `tests/faults/end_coils_whole.patch` (the end
 coils of both lines at a whole section, caught by the ripple row),
 `tests/faults/q2_four_emitters.patch` (Q2 of every cell drawn from the four-emitter npn13G2 cell,
 in schematic and layout alike, caught by the model's p1db row),
@@ -295,7 +294,9 @@ resistance, with one contact an end, caught by the contact_current row) and
 supply_tank row). `signoff/fretap_core.toml` holds `tests/faults/re2_strip_missing.patch` (Re2
 drawn with nine of its ten strips, caught by lvs), and `signoff/fretap_diff_core.toml` holds
 `tests/faults/diff_vb1_unjoined.patch` (the differential core without the jumper that joins the
-two replicas' vb1, caught by lvs).
+two replicas' vb1, caught by lvs). `signoff/fretap_diff.toml` holds
+`tests/faults/diff_lines_on_inp.patch` (the N half's lines wired to inp, which leaves no
+differential gain, caught by the sdd21 row).
 
 Design failures and their fixes are kept in `doc/design_notes.rst`, the review findings with their
 coverage in `doc/design_review.rst`, and the crossings of the corners in `runs/crossings.md`.
