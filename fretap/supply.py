@@ -23,16 +23,16 @@ VECTORS = ("gain_r", "gain_l", "die_l")
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-def read_supply(path):
-    """Frequency and {name: complex vector} of the supply bench's wrdata file."""
+def read_supply(path, names=VECTORS):
+    """Frequency and {name: complex vector} of a supply bench's wrdata file."""
     frequency, vectors = read_vectors(path, complex_values=True)
-    if len(vectors) != len(VECTORS):
+    if len(vectors) != len(names):
         raise FigureError(f"{path}: {len(vectors)} complex vectors, expected "
-                          f"{', '.join(VECTORS)} in that order")
+                          f"{', '.join(names)} in that order")
     require_increasing(path, frequency, "frequency")
     if frequency.size < 2:
         raise FigureError(f"{path}: {frequency.size} frequency point, the figures need a sweep")
-    return frequency, dict(zip(VECTORS, vectors))
+    return frequency, dict(zip(names, vectors))
 
 
 # ------------------------------------------------------------------------------

@@ -4,9 +4,8 @@
 import argparse
 import os
 
-from fretap.figures import FigureError, emit, run
-from fretap.supply import peak
-from fretap.wrdata import read_vectors, require_increasing
+from fretap.figures import emit, run
+from fretap.supply import peak, read_supply
 
 # Complex vectors of supply_diff.txt, in file order
 VECTORS = ("diff_r", "diff_l", "common_r", "common_l")
@@ -17,14 +16,7 @@ VECTORS = ("diff_r", "diff_l", "common_r", "common_l")
 # ------------------------------------------------------------------------------
 def read_supply_diff(path):
     """Frequency and {name: complex vector} of the differential supply bench's file."""
-    frequency, vectors = read_vectors(path, complex_values=True)
-    if len(vectors) != len(VECTORS):
-        raise FigureError(f"{path}: {len(vectors)} complex vectors, expected "
-                          f"{', '.join(VECTORS)} in that order")
-    require_increasing(path, frequency, "frequency")
-    if frequency.size < 2:
-        raise FigureError(f"{path}: {frequency.size} frequency point, the figures need a sweep")
-    return frequency, dict(zip(VECTORS, vectors))
+    return read_supply(path, VECTORS)
 
 
 # ------------------------------------------------------------------------------
