@@ -352,6 +352,11 @@ The findings and their coverage are listed in the following table.
        For the differential version, rows ripple_dd_package and mu_dd_package (met) and
        mu_cc_package (open: 0.84 at ff_cold near 30 GHz, where both halves' current returns
        through the 10 pH) of ``signoff/fretap_diff.toml``.
+   * - R48
+     - With a 10 uH, 10 nF output tee the group delay variation is 17.77 ps at ff_hot.
+     - Minor
+     - The documents name the 100 nH, 100 pF tee that rows group_delay and mu assume.
+     - Open: output_tee in ``signoff/pending``.
 
 3 Checked and not reported
 --------------------------

@@ -70,6 +70,11 @@ The specification's rows are given in the following table.
 | OIP3 at 8 GHz (model, stretch) | at least 13 dBm | 14.27 dBm (ss_cold) |
 | Model against transistors, S21 at 10 GHz | at most 1 dB | 0.005 dB (ff_hot) |
 
+The S-parameter rows are taken with the sparam bench's output bias tee of 100 nH and 100 pF, and
+least mu depends on that tee. A tee of larger choke gives a lower least mu, still above 1. It is
+1.430 at ff_hot with 10 uH and 10 nF, from `signoff sim signoff/fretap.toml sparam` at each corner
+on a copy of the bench whose tee was so changed, with the extracted core. No row runs that tee.
+
 The project's own rows, from the same run, are given in the following table. The cell, breakdown
 and coil rows run on schematics, and decap_leakage on the decoupling leaf's schematic.
 
@@ -98,6 +103,11 @@ and coil rows run on schematics, and decap_leakage on the decoupling leaf's sche
 | Group delay variation, 1 to 16 GHz | at most 15 ps | 10.75 ps (ff_hot) |
 | Coil Q at 10 GHz (schematic) | 9.5 to 10.5 | 10.0 |
 
+The S-parameter rows here are taken with the same output bias tee of 100 nH and 100 pF. The group
+delay variation depends on it, because the choke adds delay below 2 GHz, and it fails with a tee
+of larger choke. The copy with 10 uH and 10 nF gives 17.77 ps at ff_hot and 16.85 ps at ff_cold,
+over the 15 ps limit, and stands open in `signoff/pending` as output_tee.
+
 The package rows feed vdd through 0.1 ohm and 1 nH and put 10 pH between the die's ground and
 the ports' ground, with an output bias tee of 100 nH and 100 pF. `make package` (`runs/package.md`)
 finds the common ground inductance limited to 10 pH by the ripple at ff_hot, and to 20 pH at tt.
@@ -125,6 +135,10 @@ in the following table, each the worst over the corners.
 | Largest current a contact of a strip | at most 0.27 mA | 0.261 mA (ff_hot, R1) |
 | Hottest junction of Q1, Q2 and the replicas | at most 125 C | 116.2 C (ff_hot) |
 | vss strap current a um (TopMetal2, 16 um) | at most 12.8 mA/um | 11.1 mA/um (ff_hot) |
+
+The mixed-mode rows are taken with an output bias tee of 100 nH and 100 pF on each output, as in
+the single-ended bench. Both least mu figures depend on that tee, and a tee of larger choke gives
+lower figures.
 
 `signoff run signoff/fretap_diff_core.toml` judges the drawn differential core on its own row,
 Sdd21 at 10 GHz with the core extracted, at 19.13 dB (tt), 15.67 dB (ss_hot) and 22.48 dB
@@ -220,7 +234,7 @@ corner. Figures come from the decks or from the `fretap` Python package.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sparam` | .sp 0.1 to 40 GHz with a bias tee | s21_10g_db, ripple_db, s11_max_db, s22_max_db, mu_min, eye_32g (32 Gb/s PRBS7 eye from S21, `fretap/link.py`), group_delay_ps |
+| `sparam` | .sp 0.1 to 40 GHz with an output bias tee of 100 nH and 100 pF | s21_10g_db, ripple_db, s11_max_db, s22_max_db, mu_min, eye_32g (32 Gb/s PRBS7 eye from S21, `fretap/link.py`), group_delay_ps |
 | `noise` | .noise from 1 to 16 GHz, noiseless 50 ohm source and load | nf_8g_db, rn_ohm |
 | `tran` | power-up from a 1 us ramp, then -20 dBm at 10 GHz | idle_power_mw, gain_10g_db, iref_ua, Ic1 and Ic2 of each cell, bias_error_high_pct and bias_error_low_pct |
 | `startup` | 100 us and fast supply ramps | on_ratio, peak_ratio, settled_error_high_pct and settled_error_low_pct (vb1, vb2, Ic2) |
