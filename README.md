@@ -71,9 +71,8 @@ The specification's rows are given in the following table.
 | Model against transistors, S21 at 10 GHz | at most 1 dB | 0.005 dB (ff_hot) |
 
 The S-parameter rows are taken with the sparam bench's output bias tee of 100 nH and 100 pF, and
-least mu depends on that tee. A tee of larger choke gives a lower least mu, still above 1. It is
-1.430 at ff_hot with 10 uH and 10 nF, from `signoff sim signoff/fretap.toml sparam` at each corner
-on a copy of the bench whose tee was so changed, with the extracted core. No row runs that tee.
+least mu depends on that tee. A tee of larger choke gives a lower least mu, still above 1, as the
+datasheet gives in section 5.
 
 The project's own rows, from the same run, are given in the following table. The cell, breakdown
 and coil rows run on schematics, and decap_leakage on the decoupling leaf's schematic.
@@ -105,8 +104,8 @@ and coil rows run on schematics, and decap_leakage on the decoupling leaf's sche
 
 The S-parameter rows here are taken with the same output bias tee of 100 nH and 100 pF. The group
 delay variation depends on it, because the choke adds delay below 2 GHz, and it fails with a tee
-of larger choke. The copy with 10 uH and 10 nF gives 17.77 ps at ff_hot and 16.85 ps at ff_cold,
-over the 15 ps limit, and stands open in `signoff/pending` as output_tee.
+of larger choke at the fast corners (datasheet, section 5). That case stands open in
+`signoff/pending` as output_tee.
 
 The package rows feed vdd through 0.1 ohm and 1 nH and put 10 pH between the die's ground and
 the ports' ground, with an output bias tee of 100 nH and 100 pF. `make package` (`runs/package.md`)
