@@ -6,12 +6,16 @@
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 # M1 of cells/decap.sch is split into rows x columns blocks of nf fingers each,
-# 288 in all, and Rd into rd_n strips, 2.5 ohm in parallel. Each block's plate
-# is cut into plate_strips strips, because metal over 30 um wide needs slits.
+# 288 in all, and Rd into rd_n strips, 2.5 ohm in parallel. Each block is drawn
+# as parts devices of nf / parts fingers, 28.86 um wide, with a substrate tie
+# on both sides of each, because no part of the active may be over 20 um from
+# a tie (LU.b). Each block's plate is cut into plate_strips strips, because metal
+# over 30 um wide needs slits.
 array set decap_size {
     finger_w        80
     l               2
     nf              36
+    parts           3
     columns         4
     rows            2
     plate_strips    4
@@ -25,13 +29,14 @@ array set decap_size {
 # ------------------------------------------------------------------------------
 # Grid rounding and painting are bias_common.tcl's, which is sourced first
 
-# Metals from level from to level to over one box, with every via between
-proc decap_stack {from to x1 y1 x2 y2} {
+# Metals from level from to level to over one box, with every via between,
+# inset from the box's edges by inset
+proc decap_stack {from to x1 y1 x2 y2 {inset 0.05}} {
     for {set level $from} {$level <= $to} {incr level} {
         bias_paint metal$level $x1 $y1 $x2 $y2
         if {$level < $to} {
-            bias_paint via$level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] \
-                [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+            bias_paint via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+                [expr {$x2 - $inset}] [expr {$y2 - $inset}]
         }
     }
 }
@@ -39,17 +44,19 @@ proc decap_stack {from to x1 y1 x2 y2} {
 # ------------------------------------------------------------------------------
 # Capacitor block
 # ------------------------------------------------------------------------------
-# One sg13_hv_nmos of nf fingers as cell name, with its lower left corner at
-# 0 0. The gate (damp) is on bars along the bottom and top edges, Metal1 on the
-# gate contacts and Metal2 to Metal5 over the whole width, and on 1 um columns
-# at both side edges, so that tiled blocks join into one damp grid. vss is a
-# plate on Metal2 to Metal5 over the diffusions and ties. The outline is left
-# in decap_block and the plate's strips in decap_plate.
+# The block's nf fingers as parts sg13_hv_nmos devices in a row, each with a
+# substrate tie on both sides, as cell name with its lower left corner at 0 0.
+# The gate (damp) is on bars along the bottom and top edges of each part,
+# Metal1 on the gate contacts and Metal2 to Metal5 over the whole width, and on
+# 1 um columns at both side edges, so that tiled blocks join into one damp
+# grid. vss is a plate on Metal2 to Metal5 over the diffusions and ties. The
+# outline is left in decap_block and the plate's strips in decap_plate.
 proc decap_block_draw {name} {
     global decap_size decap_block decap_plate
-    set w  $decap_size(finger_w)
-    set l  $decap_size(l)
-    set nf $decap_size(nf)
+    set w     $decap_size(finger_w)
+    set l     $decap_size(l)
+    set parts $decap_size(parts)
+    set nf    [expr {$decap_size(nf) / $parts}]
 
     # The kit generator leaves 0.38 um between gates and 0.34 um at the ends
     set pitch    [expr {$l + 0.38}]
@@ -58,9 +65,10 @@ proc decap_block_draw {name} {
     set margin   [expr {$column + 0.8}]
     set tie_w    0.8
     set tie_gap  0.6
+    set step     [expr {$active_w + 2 * $tie_gap + $tie_w}]
     set x0       [expr {$margin + 0.2 + $tie_w + $tie_gap}]
     set y0       2.5
-    set x1       [expr {$x0 + $active_w}]
+    set x1       [expr {$x0 + ($parts - 1) * $step + $active_w}]
     set y1       [expr {$y0 + $w}]
     set width    [expr {$x1 + $x0}]
     set height   [expr {$y1 + $y0}]
@@ -70,38 +78,62 @@ proc decap_block_draw {name} {
         topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
     load $name
 
-    # Generated cells have their origin at their centre
-    getcell $device child 0 0 parent [bias_um [expr {$width / 2.0}]] [bias_um [expr {$height / 2.0}]]
-
     # --------------------------------------------------------------------------
-    # Damp bars and columns
+    # Parts and their damp bars
     # --------------------------------------------------------------------------
-    # Metal1 keeps 0.115 um off the active, so that it clears the diffusion
-    # strips by 0.185 um (M1.b)
+    # Generated cells have their origin at their centre. Metal1 keeps 0.115 um
+    # off the active, so that it clears the diffusion strips by 0.185 um
+    # (M1.b), and 0.11 um off the block's edges, so that the bars of two rows
+    # of blocks stand 0.22 um apart (M1.e).
     set bottom_bar [expr {$y0 - 0.115}]
     set top_bar    [expr {$y1 + 0.115}]
-    bias_paint metal1 $x0 0.1 $x1 $bottom_bar
-    bias_paint metal1 $x0 $top_bar $x1 [expr {$height - 0.1}]
-    bias_paint via1 [expr {$x0 + 0.05}] 0.15 [expr {$x1 - 0.05}] [expr {$bottom_bar - 0.05}]
-    bias_paint via1 [expr {$x0 + 0.05}] [expr {$top_bar + 0.05}] [expr {$x1 - 0.05}] [expr {$height - 0.15}]
-    decap_stack 2 5 0 0 $width $bottom_bar
-    decap_stack 2 5 0 $top_bar $width $height
-    decap_stack 2 5 0 $bottom_bar $column $top_bar
-    decap_stack 2 5 [expr {$width - $column}] $bottom_bar $width $top_bar
+    set starts {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set left  [expr {$x0 + $part * $step}]
+        set right [expr {$left + $active_w}]
+        lappend starts $left
+        getcell $device child 0 0 parent [bias_um [expr {$left + $active_w / 2.0}]] \
+            [bias_um [expr {$height / 2.0}]]
+        bias_paint metal1 $left 0.11 $right $bottom_bar
+        bias_paint metal1 $left $top_bar $right [expr {$height - 0.11}]
+        bias_paint via1 [expr {$left + 0.05}] 0.16 [expr {$right - 0.05}] [expr {$bottom_bar - 0.05}]
+        bias_paint via1 [expr {$left + 0.05}] [expr {$top_bar + 0.05}] [expr {$right - 0.05}] \
+            [expr {$height - 0.16}]
+    }
+
+    # Bars and columns on Metal2 to Metal5 along the block's edges. Their vias
+    # keep 0.15 um from the edges, so that where four blocks meet the cuts of
+    # two blocks stand at least 0.3 um apart (Vn.b1).
+    set edge 0.15
+    decap_stack 2 5 0 0 $width $bottom_bar $edge
+    decap_stack 2 5 0 $top_bar $width $height $edge
+    decap_stack 2 5 0 $bottom_bar $column $top_bar $edge
+    decap_stack 2 5 [expr {$width - $column}] $bottom_bar $width $top_bar $edge
 
     # --------------------------------------------------------------------------
     # vss plate over the diffusions and ties
     # --------------------------------------------------------------------------
     # The plate stays 0.7 um from the bars and 0.8 um from the columns, because
-    # all of them are wide (Mn.f). Its strips are 0.8 um apart, between via
-    # columns.
+    # all of them are wide (Mn.f). Its strips are 0.8 um apart, between two
+    # via columns of one part, each gap the one nearest an equal share.
     set plate_bottom [expr {$bottom_bar + 0.7}]
     set plate_top    [expr {$top_bar - 0.7}]
     set strips       $decap_size(plate_strips)
-    set edges        [list $margin]
+    set gaps {}
+    foreach left $starts {
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend gaps [expr {$left + 0.15 + ($i + 0.5) * $pitch}]
+        }
+    }
+    set edges [list $margin]
     for {set k 1} {$k < $strips} {incr k} {
-        set gap [expr {round(double($k * ($nf + 1)) / $strips) - 0.5}]
-        set centre [expr {$x0 + 0.15 + $gap * $pitch}]
+        set share [expr {$margin + $k * ($width - 2 * $margin) / $strips}]
+        set centre [lindex $gaps 0]
+        foreach gap $gaps {
+            if {abs($gap - $share) < abs($centre - $share)} {
+                set centre $gap
+            }
+        }
         lappend edges [expr {$centre - 0.4}] [expr {$centre + 0.4}]
     }
     lappend edges [expr {$width - $margin}]
@@ -110,14 +142,18 @@ proc decap_block_draw {name} {
         decap_stack 2 5 $left $plate_bottom $right $plate_top
         lappend decap_plate [list $left $plate_bottom $right $plate_top]
     }
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$x0 + 0.15 + $i * $pitch}]
-        bias_paint via1 [expr {$x - 0.1}] [expr {$plate_bottom + 0.06}] \
-            [expr {$x + 0.1}] [expr {$plate_top - 0.06}]
+    foreach left $starts {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$left + 0.15 + $i * $pitch}]
+            bias_paint via1 [expr {$x - 0.1}] [expr {$plate_bottom + 0.06}] \
+                [expr {$x + 0.1}] [expr {$plate_top - 0.06}]
+        }
     }
 
-    # Substrate ties either side of the active
-    foreach left [list [expr {$x0 - $tie_gap - $tie_w}] [expr {$x1 + $tie_gap}]] {
+    # Substrate ties either side of each part, so that no part of the active
+    # is over 20 um from a tie (LU.b)
+    for {set tie 0} {$tie <= $parts} {incr tie} {
+        set left  [expr {$x0 - $tie_gap - $tie_w + $tie * $step}]
         set right [expr {$left + $tie_w}]
         bias_paint ptap $left $y0 $right $y1
         bias_paint ptapc [expr {$left + 0.1}] [expr {$y0 + 0.1}] [expr {$right - 0.1}] [expr {$y1 - 0.1}]

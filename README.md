@@ -266,7 +266,9 @@ equal unit strips in one direction (Re1 and Re1r, Re2 and
 Re2r, Rt, Riso and Rb2r, Rline and Rb1r). `layout/npn.py` makes the npn13G2 cells from the kit's
 KLayout PCell, and `layout/extblock.py` adds EXTBlock over each rppd in the GDS that Magic writes.
 The decoupling, one sg13_hv_nmos of 288 fingers of 80 x 2 um (about 200 pF) behind a 2.5 ohm rppd
-of nine 20 x 1.5 um strips, is drawn by `layout/decap.tcl` below the bias. The line pads,
+of nine 20 x 1.5 um strips, is drawn by `layout/decap.tcl` below the bias, as eight blocks of three
+12-finger parts with a substrate tie on both sides of each part, so that no part of its active is
+over 20 um from a tie. The line pads,
 schematic models outside the core, are 8.3 um (base) and 6.8 um (collector) squares, trimmed for
 the package network. The core is 504 by 343.3 um (173,023 um2) and is built by `make layout` into
 `build/layout/fretap_core.gds`. No GDS is committed. The picture is written by `make plots`.
