@@ -9,36 +9,24 @@ Differential Fretap power-up from a slow and a fast supply ramp
 .options method=gear
 
 * ------------------------------------------------------------------------------
-* Slow copy, 100 us supply ramp
+* Amplifier on a ramped supply
 * ------------------------------------------------------------------------------
-vslow      rawslow 0 pwl(0 0 100u {vdd})
-rslow      rawslow vddslow 0.1
-xslow      inpslow innslow outpslow outnslow vddslow 0 fretap_diff
-rinpslow   inpslow 0 50
-rinnslow   innslow 0 50
-vteeslow   vddslow teeslow 0
-lteepslow  teeslow outpslow 100n
-cteepslow  outpslow loadpslow 100p
-rldpslow   loadpslow 0 50
-lteenslow  teeslow outnslow 100n
-cteenslow  outnslow loadnslow 100p
-rldnslow   loadnslow 0 50
-
-* ------------------------------------------------------------------------------
-* Fast copy, 100 ns supply ramp
-* ------------------------------------------------------------------------------
-vfast      rawfast 0 pwl(0 0 100n {vdd})
-rfast      rawfast vddfast 0.1
-xfast      inpfast innfast outpfast outnfast vddfast 0 fretap_diff
-rinpfast   inpfast 0 50
-rinnfast   innfast 0 50
-vteefast   vddfast teefast 0
-lteepfast  teefast outpfast 100n
-cteepfast  outpfast loadpfast 100p
-rldpfast   loadpfast 0 50
-lteenfast  teefast outnfast 100n
-cteenfast  outnfast loadnfast 100p
-rldnfast   loadnfast 0 50
+* One copy is run twice, on the fast ramp and then on the 100 us ramp, because
+* with both copies in one run the step after the slow ramp's corner can stay
+* near 1 ns at ss_hot, for well over 30 minutes.
+.param tramp=100n
+vramp    rawramp 0 pwl(0 0 {tramp} {vdd})
+rramp    rawramp vddramp 0.1
+xdut     inp inn outp outn vddramp 0 fretap_diff
+rinp     inp 0 50
+rinn     inn 0 50
+vtee     vddramp tee 0
+lteep    tee outp 100n
+cteep    outp loadp 100p
+rldp     loadp 0 50
+lteen    tee outn 100n
+cteen    outn loadn 100p
+rldn     loadn 0 50
 
 * ------------------------------------------------------------------------------
 * Sense resistor copy
@@ -52,26 +40,43 @@ xrsense  sense 0 0 rppd w=1e-6 l=10e-6 m=1 b=0
 .control
 * The core is simulated as extracted, a flat netlist whose inner nets and
 * devices take flat names (xref/rsource becomes xref_rsource)
-save i(vslow) i(vfast) i(vsense) i(vteeslow) i(vteefast)
-+ v(xslow.xcore.xref_rsource) v(xfast.xcore.xref_rsource)
-+ v(xslow.xcore.vb1) v(xfast.xcore.vb1) v(xslow.xcore.vb2) v(xfast.xcore.vb2)
-tran 10n 150u 0 500n uic
+save i(vramp) i(vsense) i(vtee) v(xdut.xcore.xref_rsource)
++ v(xdut.xcore.vb1) v(xdut.xcore.vb2)
 
-* Settled values over the last 10 us, peak over the whole run
+* Fast ramp: settled values over the last 10 us, peak over the whole run
+tran 10n 150u 0 500n uic
 let rsense = -0.14 / i(vsense)
-let islow = v(xslow.xcore.xref_rsource) / rsense
-let ifast = v(xfast.xcore.xref_rsource) / rsense
-let supply = -i(vfast)
-meas tran iref_slow      avg islow  from=140u to=150u
-meas tran iref_fast      avg ifast  from=140u to=150u
+let iref = v(xdut.xcore.xref_rsource) / rsense
+let supply = -i(vramp)
+meas tran iref_fast      avg iref   from=140u to=150u
 meas tran supply_peak    max supply from=0 to=150u
 meas tran supply_settled avg supply from=140u to=150u
-meas tran vb1_slow avg v(xslow.xcore.vb1) from=140u to=150u
-meas tran vb1_fast avg v(xfast.xcore.vb1) from=140u to=150u
-meas tran vb2_slow avg v(xslow.xcore.vb2) from=140u to=150u
-meas tran vb2_fast avg v(xfast.xcore.vb2) from=140u to=150u
-meas tran itee_slow avg i(vteeslow) from=140u to=150u
-meas tran itee_fast avg i(vteefast) from=140u to=150u
+meas tran vb1_fast avg v(xdut.xcore.vb1) from=140u to=150u
+meas tran vb2_fast avg v(xdut.xcore.vb2) from=140u to=150u
+meas tran itee_fast avg i(vtee) from=140u to=150u
+set iref_fast = $&iref_fast
+set supply_peak = $&supply_peak
+set supply_settled = $&supply_settled
+set vb1_fast = $&vb1_fast
+set vb2_fast = $&vb2_fast
+set itee_fast = $&itee_fast
+
+* Slow ramp: settled values over the last 10 us
+alterparam tramp=100u
+reset
+tran 10n 150u 0 500n uic
+let rsense = -0.14 / i(vsense)
+let iref = v(xdut.xcore.xref_rsource) / rsense
+meas tran iref_slow avg iref from=140u to=150u
+meas tran vb1_slow avg v(xdut.xcore.vb1) from=140u to=150u
+meas tran vb2_slow avg v(xdut.xcore.vb2) from=140u to=150u
+meas tran itee_slow avg i(vtee) from=140u to=150u
+let iref_fast = $iref_fast
+let supply_peak = $supply_peak
+let supply_settled = $supply_settled
+let vb1_fast = $vb1_fast
+let vb2_fast = $vb2_fast
+let itee_fast = $itee_fast
 
 * Design values at tt. Ic2 is a sixth of the two bias tees' current, against
 * ten times Q2r's feed of 24.25 Iref less the base currents it supplies at tt.
